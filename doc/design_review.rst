@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand: headroom,
+range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run.
+Each case below held when it was recomputed. The first table is the review of the plan before design (R1 to R13),
+the second a later review of the same plan (S1 to S3). A case that no run covers yet says so.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With VSW on C_T's top plate, the motional branch's reactive current near resonance shifts the
+       oscillator by 6.9 kHz against a 4 kHz half bandwidth, away from resonance, so no code holds the drive
+       at the peak.
+     - blocks rows
+     - VSW is driven by an amplifier and the resonator's current never reaches C_T. The fix of S2 keeps
+       this: C_T is the amplifier's feedback capacitor.
+     - chain bench at every corner, with the plates, CP and RREAD on VSW; dco bench with the same load
+   * - R2
+     - The frequency plan left out the ramp node's load and counted the turn delay once, so code 1023 reached
+       only 2.72 MHz at the slow corners.
+     - blocks rows
+     - T = 2 C 0.62 V / I + 4 td with td of 2 ns or less at ss_cold, I0 of 14.8 uA and I_LSB of 27.4 nA;
+       every oscillator bench loads VSW.
+     - dco bench at every corner (rows dco_low, dco_high)
+   * - R3
+     - One comparator cell cannot sense 0.22, 0.53 and 0.84 V at 1.08 V, so one turn never fires.
+     - blocks rows
+     - Comparator inputs chosen from a DC sweep at ss_cold and 1.08 V (see the design notes).
+     - startup bench at every corner; the DC sweep, run once outside CI
+   * - R4
+     - A 1 us reset after a code change is short against the resonator's 40 us time constant, so a peak
+       conversion after a 2% step reads 0.09 of its steady value.
+     - blocks rows
+     - SETTLE CHOP periods (default 512) after a code change; the chain bench starts each conversion from the
+       resonator's steady state at that code's frequency.
+     - chain bench structure; the logic bench with a code change is not built yet (listed in signoff/pending)
+   * - R5
+     - Cint was reset only after a code change, and a CODE change inside a window left the chopped offset
+       uncancelled.
+     - wrong results
+     - CODE and SETTLE are registered at START and Cint is reset before every window.
+     - readout_ctrl.sv; the logic bench that repeats conversions is not built yet (listed)
+   * - R6
+     - A 5 + 5 segmented DAC gives a carry mismatch sigma of 0.113 LSB, so the mismatch step rows fail.
+     - blocks a row
+     - 6 + 4 segmentation, every unit its own instance, units at 0.25% or better.
+     - dco bench with 10 mismatch samples
+   * - R7
+     - The AC-coupling tilt, the ripple on VRET and RREAD's spread leave 1.32% of the CP square, 37.6 dB.
+     - blocks a row
+     - High-pass at 4 kHz or below at every corner, VRET on 1 uF, and a nulling budget with every term.
+     - rejection bench at every corner; own row gm_high_pass on the core_gm bench
+   * - R8
+     - The peak budget left out the CP current's in-phase part at resonance, so the code was 525.
+     - blocks a row
+     - 16.6 uV budget and I_DIS of about 30 nA, aimed at code 615.
+     - chain bench at tt (row peak_code_typical)
+   * - R9
+     - A continuous zero-cross comparator adds about 12 codes of latency and can keep a stale sign.
+     - degrades margin
+     - ZC is a preamplifier and a latch strobed by CLK; the sign phase lasts 20 clocks.
+     - rejection bench (a near-zero residue); own front_discharge bench
+   * - R10
+     - The code 2% off is a few codes, so latency or trim residue moves contrast by many dB.
+     - blocks a row
+     - The model takes the code offset and CP residue from a CP-alone conversion on transistors.
+     - the model is not built yet (listed)
+   * - R11
+     - The chopped offset at 1.3 MHz takes half the integrator's range, so high codes clip unflagged.
+     - wrong results
+     - Cint of 5 pF on each side; the model clips at the integrator's range and at 2047.
+     - loop bench; the model is not built yet (listed)
+   * - R12
+     - RREAD (rsil) moves from 68 to 149 ohm over corners, so a fixed CP gives 246 to 536 uV and biases
+       the rejection by up to 3.5 dB.
+     - wrong measurement
+     - The rejection bench sets CP for 360 uV across RREAD at each corner and scales by measured
+       amplitudes; the noise budget uses 149 ohm.
+     - rejection bench, noise bench at every corner
+   * - R13
+     - CI's CPU time of 220 to 260 minutes is near the 30-minute aim on 8 cores.
+     - degrades margin
+     - Faults aim at short benches, transients stop at READY, and a conversion costs 3 minutes or less.
+     - CI wall time, recorded in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 5 mV transconductor offset with CHOP's duty cycle 1% off (which the placement limit allows) leaves
+       about 240 codes, so contrast falls to about 4 dB while every row passes.
+     - blocks a row
+     - The input pair and its current sources are sized for a small offset; a nulling loop is not built.
+     - no run covers it yet (listed in signoff/pending)
+   * - S2
+     - A unity-gain VSW buffer has no working input stage at mid-ramp at ss_cold and 1.08 V, because its
+       input follows 0.22 to 0.84 V.
+     - blocks rows
+     - C_T is the feedback capacitor of the amplifier that drives VSW, so its input stays at one level.
+     - startup and dco benches at every corner; own row vsw_amp_phase_margin
+   * - S3
+     - No bench shows the stability of the VSW amplifier or of the transconductor's common-mode loop.
+     - blocks a row
+     - The vsw_loop bench measures the VSW amplifier's loop; the loop bench takes the lowest margin of the
+       integrator's CMFB and the transconductor's loop with EN high and low.
+     - vsw_loop and loop benches at every corner

@@ -1,0 +1,1 @@
+"""SHURI readout: measurements and model."""
