@@ -17,6 +17,11 @@ all: netlist logic
 
 netlist: $(NETLISTS)
 
+# redraw every leaf schematic from its source in design/leaves
+.PHONY: schematics
+schematics:
+	$(PYTHON) tools/leaf_schematic.py
+
 # netlist one leaf as a subcircuit
 build/netlist/%.spice: design/xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -1,5 +1,6 @@
 """Oscillator runs and whole conversions on transistors"""
 
+import math
 import os
 import re
 import subprocess
@@ -28,16 +29,18 @@ IREF = 10e-6
 PLATE_DC = 0.5
 CLOCK_PERIOD = 10e-9
 
-# Frequency plan of the DAC, which shapes the code search
-OFFSET_CODES = 540.0
-PLAN_CHARGE = 2 * 10e-12 * 0.62
-PLAN_LSB = 27.4e-9
-PLAN_DELAY = 8e-9
-SETTLE_TIME = 0.7e-6
+# Frequency plan of the DAC at typical, which shapes the code search
+PLAN_OFFSET = 13.1e-6
+PLAN_LSB = 32.9e-9
+PLAN_CHARGE = 1.142e-11
+PLAN_TURNS = 49.5e-9
+OFFSET_CODES = PLAN_OFFSET / PLAN_LSB
+SETTLE_TIME = 0.3e-6
+START_PHASE = math.pi / 4
 
 
 def planned_frequency(code):
-    return 1 / (PLAN_CHARGE / ((OFFSET_CODES + code) * PLAN_LSB) + PLAN_DELAY)
+    return 1 / (PLAN_CHARGE / (PLAN_OFFSET + code * PLAN_LSB) + PLAN_TURNS)
 
 
 class BenchError(RuntimeError):
@@ -155,26 +158,28 @@ def resonator_lines(resonator, state=None, inphase_ua=0.0, vret="vret"):
     if resonator.rm is not None:
         lines += [
             f"rmotional pa pm {resonator.rm:.6g}",
-            f"lmotional pm pn {resonator.lm:.6g}",
+            f"vinductor pm pl pwl(0 {state.inductor_voltage if state else 0:.6e} 1p 0)",
+            f"lmotional pl pn {resonator.lm:.6g}",
             f"cmotional pn pb {resonator.cm:.6g}",
         ]
         if state is not None:
-            # Carry the motional current through the operating point, then release it in 1 ps.
+            # Hold the inductor's current and voltage through the operating point, then release both in 1 ps.
             lines.append(f"imotional pn pb pwl(0 {state.inductor_current:.6e} 1p 0)")
     if inphase_ua:
         lines.append(f"binphase {vret} vin i={inphase_ua * 1e-6:.6e}*tanh((v(vsw)-v(vmid_bench))/0.004)")
     return lines
 
 
-def oscillator_deck(corner, code, dly_code, resonator, stop):
+def oscillator_deck(corner, code, dly_code, resonator, stop, vsw=None, rising=True, operating_point=False):
     """The oscillator alone at one code, with its bias and the loaded plates."""
     lines = [f"* oscillator at code {code}, {corner.name}",
              f".include {corner.header}", f".include {corner.netlist}",
              f".include {SPICE / 'oscillator.spice'}",
-             ".option method=gear reltol=1e-4 rshunt=1e12",
+             ".option method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl2=500",
              *supply_lines(corner),
-             "* bias, unused outputs returned to the supply",
-             "xbias vdd 0 iref ib_osc vdd vdd vdd vdd bias"]
+             "* bias, unused outputs loaded by resistors to the supply",
+             "xbias vdd 0 iref ib_osc ib_amp ib_gm ib_int ib_dis bias",
+             *(f"r{name} {name} vdd 20k" for name in ("ib_amp", "ib_gm", "ib_int", "ib_dis"))]
     units = code >> 4
     for index, name in zip(range(62, -1, -1), therm_names()):
         lines.append(f"v{name} {name} 0 {corner.vdd if index < units else 0}")
@@ -187,9 +192,12 @@ def oscillator_deck(corner, code, dly_code, resonator, stop):
     lines += resonator_lines(resonator)
     lines += ["* read resistor and its return", "xrread vin vret 0 rsil w=2u l=28u m=1 b=0", "cret vret 0 1u",
               "vret_source vret_s 0 0.45", "rret vret_s vret 100"]
-    lines += oscillator_start(0.5 * (VRH + VRL), True, corner.vdd)
-    lines += [".control", "set num_threads=1", f"tran 1n {stop:.4g}", "wrdata oscillator.txt v(vsw) v(vin,vret)",
-              "quit", ".endc", ".end"]
+    lines += oscillator_start(0.5 * (VRH + VRL) if vsw is None else vsw, rising, corner.vdd)
+    if operating_point:
+        lines += first_point("hint_oscillator.raw")
+    else:
+        lines += [".control", "set num_threads=1", f"tran 0.5n {stop:.4g}", "wrdata oscillator.txt v(vsw) v(vin,vret)",
+                  "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -208,7 +216,7 @@ class Swing:
         return 0.5 * (self.peak + self.trough)
 
 
-def oscillator_swing(corner, code, dly_code, resonator=Resonator(), cycles=4):
+def oscillator_swing(corner, code, dly_code, resonator=Resonator(), cycles=3):
     """Frequency and swing of VSW at one code, over the last cycles periods of a run from power-up."""
     stem = f"oscillator_{code}"
     stop = SETTLE_TIME + 1.3 * (cycles + 1) / planned_frequency(code)
@@ -223,30 +231,43 @@ def oscillator_swing(corner, code, dly_code, resonator=Resonator(), cycles=4):
     return swing
 
 
-def find_codes(corner, dly_code, targets, resonator=Resonator()):
+def planned_code(target):
+    return round((PLAN_CHARGE / (1 / target - PLAN_TURNS) - PLAN_OFFSET) / PLAN_LSB)
+
+
+def find_codes(corner, dly_code, targets, resonator=Resonator(), tries=5):
     """The code nearest each target frequency, with the swing measured at that code.
 
-    Two runs fit T = a / (code + OFFSET_CODES) + b, which the frequency plan of the DAC gives; then the
-    nearest code is checked and moved by one where its neighbour lies nearer.
+    Each search starts at the planned code and steps by the slope of the last two runs (the plan's slope at
+    first) until the target lies within half a step of the code's frequency.
     """
-    low, high = 384, 1000
-    first, second = oscillator_swing(corner, low, dly_code, resonator), oscillator_swing(corner, high, dly_code, resonator)
-    slope = (1 / first.frequency - 1 / second.frequency) / (1 / (low + OFFSET_CODES) - 1 / (high + OFFSET_CODES))
-    offset = 1 / first.frequency - slope / (low + OFFSET_CODES)
+    runs = {}
+
+    def run(code):
+        if not 0 <= code <= 1023:
+            raise BenchError(f"{corner.name}: the search for a code left 0 to 1023 (code {code})")
+        if code not in runs:
+            runs[code] = oscillator_swing(corner, code, dly_code, resonator)
+        return runs[code].frequency
+
     found = {}
     for target in targets:
-        if 1 / target <= offset:
-            raise BenchError(f"{corner.name}: {target / 1e6:.4f} MHz lies above the oscillator's reach")
-        code = round(slope / (1 / target - offset) - OFFSET_CODES)
-        if not 0 <= code <= 1023:
-            raise BenchError(f"{corner.name}: {target / 1e6:.4f} MHz needs code {code}, outside 0 to 1023")
-        swing = oscillator_swing(corner, code, dly_code, resonator)
-        neighbour = code + (1 if swing.frequency < target else -1)
-        if 0 <= neighbour <= 1023:
-            other = oscillator_swing(corner, neighbour, dly_code, resonator)
-            if abs(other.frequency - target) < abs(swing.frequency - target):
-                code, swing = neighbour, other
-        found[target] = (code, swing)
+        code = min(max(planned_code(target), 0), 1023)
+        slope = planned_frequency(code + 1) - planned_frequency(code)
+        for _ in range(tries):
+            frequency = run(code)
+            neighbours = sorted(runs, key=lambda other: abs(other - code))[1:2]
+            if neighbours and neighbours[0] != code:
+                other = neighbours[0]
+                slope = (runs[other].frequency - frequency) / (other - code) or slope
+            move = round((target - frequency) / slope)
+            if move == 0 or code + move in runs:
+                break
+            code = min(max(code + move, 0), 1023)
+        else:
+            raise BenchError(f"{corner.name}: no code within half a step of {target / 1e6:.4f} MHz after {tries} runs")
+        nearest = min(runs, key=lambda other: abs(runs[other].frequency - target))
+        found[target] = (nearest, runs[nearest])
     return found
 
 
@@ -265,7 +286,7 @@ def logic_lines(corner, code, settle=0):
     inputs = ["clk", "rst_n", "start"] + [f"code{i}" for i in range(9, -1, -1)] + [f"settle{i}" for i in range(9, -1, -1)] + ["chop", "zc"]
     therm_low = [f"therm{i}" for i in range(31, -1, -1)]
     therm_high = [f"therm{i}" for i in range(62, 31, -1)]
-    controls = ["en_d", "rst_d", "dis_d", "pol_d"]
+    controls = ["en_d", "rst_b_d", "dis_d", "pol_d"]
     results = [f"bin{i}" for i in range(3, -1, -1)] + [f"result{i}" for i in range(10, -1, -1)] + ["sign", "ovf", "ready"]
     outputs = therm_low + therm_high + controls + results
     vvp = corner.folder / "readout.vvp"
@@ -278,9 +299,10 @@ def logic_lines(corner, code, settle=0):
         f"alogic_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
         "* output drivers of the switch controls",
+        "xdrive_rst rst rst_b_d vdd 0 sg13g2_inv_2",
     ]
-    for name in ("en", "rst", "dis", "pol"):
-        lines.append(f"xdrive_{name} {name}_d {name} vdd 0 sg13g2_buf_2")
+    for name in ("en", "dis", "pol"):
+        lines.append(f"xdrive_{name} {name} {name}_d vdd 0 sg13g2_buf_2")
     return lines
 
 
@@ -292,16 +314,78 @@ def compile_logic(corner):
         raise BenchError("iverilog failed on the logic: " + result.stderr.strip())
 
 
-def conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua=0.0, record=None, limit=40e-6):
+MACRO_NETS = {"ib_osc", "ib_amp", "ib_gm", "ib_int", "ib_dis", "va", "iop", "ion", "vop", "von", "chopb"}
+
+
+def node_voltages(path):
+    """Node voltages at the first point of an ASCII raw file, less devices' inner nodes and branches."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        first = lines.index("Values:") + 1
+        values = [float(lines[first].split()[1])] + [float(line) for line in lines[first + 1:first + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: unreadable raw file ({error})") from None
+    found = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and "#" not in name and "branch" not in name:
+            found[name[2:-1]] = value
+    return found
+
+
+def first_point(raw):
+    """Control lines that save the operating point with .ic applied, which a plain op would ignore."""
+    return [".control", "set num_threads=1", "set filetype=ascii", "tran 1p 2p", f"write {raw}", "quit", ".endc", ".end"]
+
+
+def in_macro(name):
+    return f"xshuri.{name}" if name.startswith("x") or name in MACRO_NETS else name
+
+
+def readout_hints(corner, code, dly_code, vsw, rising, resonator):
+    """Nodesets for the whole readout from two smaller operating points.
+
+    The whole readout's operating point does not converge from ngspice's own start, but each half does: the
+    oscillator with its bias, and the rest of the readout with the switch controls as the logic leaves them
+    in reset. Their node voltages are close enough to start the whole one.
+    """
+    vdd = corner.vdd
+    oscillator = oscillator_deck(corner, code, dly_code, resonator, 0, vsw=vsw, rising=rising, operating_point=True)
+    rest = [f"* readout without its oscillator, {corner.name}",
+            f".include {corner.header}", f".include {corner.netlist}", f".include {SPICE / 'core.spice'}",
+            ".option method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl2=500",
+            *supply_lines(corner),
+            "xbias vdd 0 iref ib_osc ib_amp ib_gm ib_int ib_dis bias", "rib_osc ib_osc vdd 20k",
+            f"vchop chop 0 {vdd if vsw > 0.5 * (VRH + VRL) else 0}",
+            f"vchopb chopb 0 {0 if vsw > 0.5 * (VRH + VRL) else vdd}",
+            f"vrst rst 0 {vdd}", "ven en 0 0", "vdis dis 0 0", "vpol pol 0 0", "vclk clk 0 0",
+            "xamp vdd 0 ib_amp vin vret va input_amp",
+            "xcore vdd 0 ib_gm ib_int va chop chopb en rst iop ion vop von core",
+            "xdis vdd 0 ib_dis clk iop ion vop von dis pol zc discharge",
+            "cret vret 0 1u", "cvin vin 0 1p",
+            f".ic v(xdis.do_q)=0 v(xdis.do_q_b)={vdd}",
+            *operating_hints(vdd), *first_point("hint_rest.raw")]
+    hints = {}
+    for stem, deck in (("hint_oscillator", oscillator), ("hint_rest", "\n".join(rest) + "\n")):
+        run_spice(corner, stem, deck)
+        voltages = node_voltages(corner.folder / f"{stem}.raw")
+        if len(voltages) < 20:
+            raise BenchError(f"{stem}: the operating point gave only {len(voltages)} node voltages")
+        hints.update({in_macro(name): value for name, value in voltages.items()})
+    return hints
+
+
+def conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua=0.0, record=None, limit=40e-6, hints=None):
     """One conversion of the whole readout, started from the resonator's steady state at the code's frequency."""
     vdd = corner.vdd
-    state = start_state(resonator, swing.frequency, swing.amplitude) if resonator.rm is not None else \
-        start_state(Resonator(rm=1e12, cp=resonator.cp), swing.frequency, swing.amplitude)
+    state = start(resonator, swing)
     vsw = swing.middle + state.vsw
     lines = [f"* conversion at code {code}, {corner.name}",
              f".include {corner.header}", f".include {corner.netlist}", f".include {STDCELL}",
              *(f".include {SPICE / name}" for name in ("oscillator.spice", "core.spice", "shuri.spice")),
-             ".option method=gear reltol=1e-4 rshunt=1e12",
+             ".option method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl2=500",
              *supply_lines(corner), *delay_lines(corner, dly_code), *logic_lines(corner, code),
              "* readout",
              "xshuri vdd 0 iref vrh vrl vsw vin vret clk en rst dis pol",
@@ -313,8 +397,10 @@ def conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua=0.0, re
         lines.append(f"vmid_source vmid_bench 0 {swing.middle:.6f}")
     lines += oscillator_start(vsw, state.rising, vdd, "xshuri.xosc")
     lines += [f".ic v(xshuri.xdis.do_q)=0 v(xshuri.xdis.do_q_b)={vdd}"]
+    for name, value in sorted((hints or {}).items()):
+        lines.append(f".nodeset v({name})={value:.6g}")
     lines += [f".ic v(pa)={PLATE_DC + state.node_a:.6f} v(pb)={PLATE_DC + state.node_b:.6f}"]
-    lines += [".control", "set num_threads=1", f"stop when v(ready) > {vdd / 2}", f"tran 1n {limit:.4g}",
+    lines += [".control", "set num_threads=1", f"stop when v(ready) > {vdd / 2}", f"tran 0.5n {limit:.4g}",
               f"meas tran ready_s when v(ready)={vdd / 2} rise=1",
               "meas tran supply_a avg i(vsupply) from=0.1u"]
     for name in ["sign", "ovf"] + [f"result{i}" for i in range(11)]:
@@ -324,6 +410,14 @@ def conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua=0.0, re
     lines += ["print ready_s supply_a " + " ".join(f"{name}_v" for name in ["sign", "ovf"] + [f"result{i}" for i in range(11)]),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def operating_hints(vdd, path=""):
+    """Nodesets near the blocks' own operating points, which the whole readout's operating point needs."""
+    return [f".nodeset v({path}xosc.vbn)=0.47 v({path}xosc.idac)=0.64 v({path}xosc.xdac.ref)=0.41",
+            f".nodeset v({path}xcore.xgm.gp)={0.24 * vdd:.4f} v({path}xcore.xgm.gn)={0.24 * vdd:.4f}",
+            f".nodeset v({path}xcore.xgm.vgb)={0.24 * vdd:.4f} v({path}iop)={0.373 * vdd:.4f} v({path}ion)={0.373 * vdd:.4f}",
+            f".nodeset v({path}vop)={0.373 * vdd:.4f} v({path}von)={0.373 * vdd:.4f} v(vret)=0.3"]
 
 
 def virtual_ground():
@@ -337,7 +431,7 @@ def oscillator_start(vsw, rising, vdd, path="xosc"):
     The latch's inner node qi is low while VSW rises.
     """
     low, high = (0.0, vdd) if rising else (vdd, 0.0)
-    return [f".ic v(vsw)={vsw:.6f} v({path}.vg)={virtual_ground():.6f}",
+    return [f".ic v(vsw)={vsw:.6f} v({path}.vg)={virtual_ground():.6f} v({path}.xamp.o1)=0.45",
             f".ic v({path}.xlatch.qi)={low} v({path}.xlatch.qbi)={high}"]
 
 
@@ -350,8 +444,21 @@ class Reading:
     power_mw: float
 
 
+def start(resonator, swing):
+    """The network's steady state with VSW halfway up from its middle on the rising slope.
+
+    That point lies well away from every comparator's threshold, so the operating point has no comparator in
+    its high-gain region.
+    """
+    network = resonator if resonator.rm is not None else Resonator(rm=1e12, cp=resonator.cp)
+    return start_state(network, swing.frequency, swing.amplitude, phase=START_PHASE)
+
+
 def convert(corner, stem, code, dly_code, swing, resonator, inphase_ua=0.0, record=None):
-    text = run_spice(corner, stem, conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua, record))
+    state = start(resonator, swing)
+    hints = readout_hints(corner, code, dly_code, swing.middle + state.vsw, state.rising, resonator)
+    text = run_spice(corner, stem, conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua, record,
+                                                   hints=hints))
     level = corner.vdd / 2
     result = sum(int(printed(text, f"result{index}_v", stem) > level) << index for index in range(11))
     sign = int(printed(text, "sign_v", stem) > level)

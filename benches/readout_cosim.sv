@@ -11,6 +11,11 @@ module readout_cosim (
     output wire [21:0] OUT
 );
 
+    // Drive RST inverted, because the bench's output driver on RST is an inverter. Its output is high while
+    // the bridges still give 0 V in the operating point, so the integrator starts in reset.
+    wire reset;
+    assign OUT[20] = ~reset;
+
     readout_ctrl control (
         .CLK(IN[24]),
         .RST_N(IN[23]),
@@ -20,7 +25,7 @@ module readout_cosim (
         .CHOP(IN[1]),
         .ZC(IN[0]),
         .EN(OUT[21]),
-        .RST(OUT[20]),
+        .RST(reset),
         .DIS(OUT[19]),
         .POL(OUT[18]),
         .THERM({THERM_HIGH, THERM_LOW}),

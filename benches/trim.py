@@ -28,13 +28,15 @@ def main():
     # Bracket the null with the two ends of the delay range, then search around the line through them.
     found = {delay: residue(corner, code, swing, delay) for delay in (CODES[0], CODES[-1])}
     first, last = found[CODES[0]], found[CODES[-1]]
-    if first == last or (first > 0) == (last > 0):
-        raise BenchError(f"the CP residue does not change sign over the delay codes ({first} and {last})")
-    guess = round(CODES[0] + (CODES[-1] - CODES[0]) * first / (first - last))
+    if first == last:
+        raise BenchError(f"the CP residue does not move with the delay code ({first} at both ends)")
+    guess = min(max(round(CODES[0] + (CODES[-1] - CODES[0]) * first / (first - last)), CODES[0]), CODES[-1])
     for delay in (guess - 1, guess, guess + 1):
         if delay in CODES and delay not in found:
             found[delay] = residue(corner, code, swing, delay)
     best = min(found, key=lambda delay: abs(found[delay]))
+    if (first > 0) == (last > 0):
+        progress(f"the CP residue keeps its sign over the delay range, so code {best} leaves {found[best]} codes")
 
     # Measure the nominal CHOP delay that the held code gives.
     record = f"trim_{best}_record.txt"

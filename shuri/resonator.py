@@ -62,6 +62,7 @@ def branch_phasors(resonator, coupling, frequency, drive):
     return {
         "current": current,
         "motional": motional,
+        "inductor_voltage": motional * 1j * omega * resonator.lm,
         "cm_voltage": motional / (1j * omega * resonator.cm),
         "node_a": node_a,
         "node_b": node_b,
@@ -77,6 +78,7 @@ class StartState:
     vsw: float
     rising: bool
     inductor_current: float
+    inductor_voltage: float
     cm_voltage: float
     node_a: float
     node_b: float
@@ -89,16 +91,17 @@ def triangle_value(phase, amplitude):
     return amplitude * (4 * share - 1 if share < 0.5 else 3 - 4 * share)
 
 
-def start_state(resonator, frequency, amplitude, coupling=Coupling(), count=25):
-    """Steady state at the instant the motional current peaks, so that the inductor's voltage is zero.
+def start_state(resonator, frequency, amplitude, coupling=Coupling(), count=25, phase=None):
+    """Steady state at the triangle's phase (rad, 0 where it rises through its middle).
 
-    Starting there lets a DC operating point hold the state: the inductor is a short at DC, which is exact
-    only while its current is not changing.
+    Without a phase, the instant where the motional current peaks is taken, where the inductor's voltage is
+    zero.
     """
     terms = triangle_harmonics(amplitude, count)
-    fundamental = branch_phasors(resonator, coupling, frequency, terms[0][1])
-    phase = (math.pi / 2 - cmath.phase(fundamental["motional"])) % (2 * math.pi)
-    totals = dict.fromkeys(("motional", "cm_voltage", "node_a", "node_b", "vin"), 0.0)
+    if phase is None:
+        fundamental = branch_phasors(resonator, coupling, frequency, terms[0][1])
+        phase = (math.pi / 2 - cmath.phase(fundamental["motional"])) % (2 * math.pi)
+    totals = dict.fromkeys(("motional", "inductor_voltage", "cm_voltage", "node_a", "node_b", "vin"), 0.0)
     for order, peak in terms:
         phasors = branch_phasors(resonator, coupling, order * frequency, peak)
         turn = cmath.exp(1j * order * phase)
@@ -110,6 +113,7 @@ def start_state(resonator, frequency, amplitude, coupling=Coupling(), count=25):
         vsw=triangle_value(phase, amplitude),
         rising=share < 0.5,
         inductor_current=totals["motional"],
+        inductor_voltage=totals["inductor_voltage"],
         cm_voltage=totals["cm_voltage"],
         node_a=totals["node_a"],
         node_b=totals["node_b"],

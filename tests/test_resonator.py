@@ -79,3 +79,14 @@ def test_start_phase_follows_the_motional_current():
     assert below.phase < math.pi / 2 < above.phase
     assert below.rising and not above.rising
     assert below.inductor_current > 0 and above.inductor_current > 0
+
+
+def test_start_state_at_a_chosen_phase_obeys_the_branch_voltages():
+    resonator = Resonator()
+    for scale in (0.98, 1.0, 1.02):
+        state = start_state(resonator, scale * resonator.f0, 0.31, phase=math.pi / 4)
+        assert state.vsw == pytest.approx(0.155)
+        assert state.rising
+        across = state.node_a - state.node_b
+        branch = state.inductor_current * resonator.rm + state.inductor_voltage + state.cm_voltage
+        assert across == pytest.approx(branch, abs=1e-4 * abs(state.cm_voltage) + 1e-6)
