@@ -11,7 +11,7 @@ RTL := rtl/readout_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist logic pytest signoff pending test readout trim clean
+.PHONY: all netlist logic pytest signoff pending test readout trim corners clean
 
 all: netlist logic
 
@@ -58,6 +58,16 @@ readout: netlist
 
 trim: netlist
 	signoff sim benches/tools.toml trim --corner tt
+
+# conversions at the corners that CI leaves out, with their results recorded in doc/runs
+corners: netlist
+	@mkdir -p doc/runs
+	for corner in ss_hot ss_cold ff_cold; do \
+	    for bench in chain rejection; do \
+	        SHURI_CORNERS=all signoff sim signoff/shuri.toml $$bench --corner $$corner --samples 0 \
+	            2>&1 | tee doc/runs/$$bench.$$corner.txt; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@
 
 import sys
 
-from conversion import BenchError, Corner, compile_logic, convert, find_codes, held_parameters, progress
+from conversion import (BenchError, Corner, compile_logic, convert_all, find_codes, held_parameters, progress,
+                        require_corner)
 from shuri import measure
 from shuri.resonator import Resonator
 
@@ -17,15 +18,14 @@ def readings(corner, labels):
     targets = {label: OFFSETS[label] * resonator.f0 for label in labels}
     progress(f"{corner.name}: finding the codes nearest {', '.join(f'{value / 1e6:.4f}' for value in targets.values())} MHz")
     codes = find_codes(corner, delay_code, list(targets.values()), resonator)
-    found = {}
-    for label, target in targets.items():
-        code, swing = codes[target]
-        found[label] = convert(corner, f"chain_{label}", code, delay_code, swing, resonator)
-    return found
+    jobs = {f"chain_{label}": (codes[target][0], delay_code, codes[target][1], resonator) for label, target in targets.items()}
+    found = convert_all(corner, jobs)
+    return {label: found[f"chain_{label}"] for label in targets}
 
 
 def main():
     corner = Corner.from_environment()
+    require_corner(corner, "chain")
     found = readings(corner, ("below", "peak", "above"))
     peak = found["peak"]
     contrast = measure.contrast_db(peak.signed, found["below"].signed, found["above"].signed)

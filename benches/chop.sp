@@ -2,10 +2,11 @@ Oscillator CHOP placement
 .include ../design/spice/oscillator.spice
 .include ../design/spice/chop_trim.spice
 .include resonator_load.spice
-.option method=gear reltol=1e-4 itl1=500 itl2=500
+.option method=gear reltol=1e-4 itl1=500 itl2=500 rshunt=1e9
 .param code={code_2p89}
 
 vdd vdd 0 {vdd}
+
 * references and bias, through their own source impedance
 ib ibias 0 10u
 rib ibias 0 100meg
@@ -103,8 +104,9 @@ cchop chop 0 100f
 cchopb chopb 0 100f
 
 * start on the rising slope with the ramp sinking from VG
-.nodeset v(ibias)=0.5 v(xosc.vbn)=0.47 v(xosc.idac)=0.64 v(xosc.xdac.ref)=0.41
-.ic v(vsw)=0.3 v(xosc.vg)=0.375 v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
+* The amplifier's first stage is pinned too, and every node has 1 Gohm to ground (rshunt),
+* because the operating point does not converge at every corner without them.
+.ic v(vsw)=0.3 v(xosc.vg)=0.375 v(xosc.xamp.o1)=0.45 v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
 
 .control
 save v(vsw) v(chop)

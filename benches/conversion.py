@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,6 +37,11 @@ PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
 OFFSET_CODES = PLAN_OFFSET / PLAN_LSB
 SETTLE_TIME = 0.3e-6
+
+# ngspice's default relative tolerance for conversions, where 1e-4 took 1.7 times the time points. The
+# oscillator alone keeps 1e-4, without which its mid comparator's edge stopped the run.
+OPTIONS = ".option method=gear reltol=1e-3 rshunt=1e9 itl1=500 itl2=500"
+OSCILLATOR_OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl2=500"
 START_PHASE = math.pi / 4
 
 
@@ -45,6 +51,17 @@ def planned_frequency(code):
 
 class BenchError(RuntimeError):
     """A simulation that failed or printed no figure."""
+
+
+def require_corner(corner, bench):
+    """Refuse a corner that CI does not convert at, unless SHURI_CORNERS=all asks for every corner.
+
+    One conversion of the whole readout costs tens of CPU minutes, so CI converts at tt only and the other
+    corners are the make target `corners`, whose results are recorded.
+    """
+    if corner.name != "tt" and os.environ.get("SHURI_CORNERS") != "all":
+        raise BenchError(f"not run at {corner.name}: CI converts at tt only, and `make corners` runs {bench} "
+                         "at the other corners")
 
 
 @dataclass(frozen=True)
@@ -175,7 +192,7 @@ def oscillator_deck(corner, code, dly_code, resonator, stop, vsw=None, rising=Tr
     lines = [f"* oscillator at code {code}, {corner.name}",
              f".include {corner.header}", f".include {corner.netlist}",
              f".include {SPICE / 'oscillator.spice'}",
-             ".option method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl2=500",
+             OSCILLATOR_OPTIONS,
              *supply_lines(corner),
              "* bias, unused outputs loaded by resistors to the supply",
              "xbias vdd 0 iref ib_osc ib_amp ib_gm ib_int ib_dis bias",
@@ -192,7 +209,7 @@ def oscillator_deck(corner, code, dly_code, resonator, stop, vsw=None, rising=Tr
     lines += resonator_lines(resonator)
     lines += ["* read resistor and its return", "xrread vin vret 0 rsil w=2u l=28u m=1 b=0", "cret vret 0 1u",
               "vret_source vret_s 0 0.45", "rret vret_s vret 100"]
-    lines += oscillator_start(0.5 * (VRH + VRL) if vsw is None else vsw, rising, corner.vdd)
+    lines += oscillator_start(VRL + 0.75 * (VRH - VRL) if vsw is None else vsw, rising, corner.vdd)
     if operating_point:
         lines += first_point("hint_oscillator.raw")
     else:
@@ -286,7 +303,7 @@ def logic_lines(corner, code, settle=0):
     inputs = ["clk", "rst_n", "start"] + [f"code{i}" for i in range(9, -1, -1)] + [f"settle{i}" for i in range(9, -1, -1)] + ["chop", "zc"]
     therm_low = [f"therm{i}" for i in range(31, -1, -1)]
     therm_high = [f"therm{i}" for i in range(62, 31, -1)]
-    controls = ["en_d", "rst_b_d", "dis_d", "pol_d"]
+    controls = ["zc_clk_d", "en_d", "rst_b_d", "dis_d", "pol_d"]
     results = [f"bin{i}" for i in range(3, -1, -1)] + [f"result{i}" for i in range(10, -1, -1)] + ["sign", "ovf", "ready"]
     outputs = therm_low + therm_high + controls + results
     vvp = corner.folder / "readout.vvp"
@@ -301,7 +318,7 @@ def logic_lines(corner, code, settle=0):
         "* output drivers of the switch controls",
         "xdrive_rst rst rst_b_d vdd 0 sg13g2_inv_2",
     ]
-    for name in ("en", "dis", "pol"):
+    for name in ("zc_clk", "en", "dis", "pol"):
         lines.append(f"xdrive_{name} {name} {name}_d vdd 0 sg13g2_buf_2")
     return lines
 
@@ -355,7 +372,7 @@ def readout_hints(corner, code, dly_code, vsw, rising, resonator):
     oscillator = oscillator_deck(corner, code, dly_code, resonator, 0, vsw=vsw, rising=rising, operating_point=True)
     rest = [f"* readout without its oscillator, {corner.name}",
             f".include {corner.header}", f".include {corner.netlist}", f".include {SPICE / 'core.spice'}",
-            ".option method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl2=500",
+            OPTIONS,
             *supply_lines(corner),
             "xbias vdd 0 iref ib_osc ib_amp ib_gm ib_int ib_dis bias", "rib_osc ib_osc vdd 20k",
             f"vchop chop 0 {vdd if vsw > 0.5 * (VRH + VRL) else 0}",
@@ -385,10 +402,10 @@ def conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua=0.0, re
     lines = [f"* conversion at code {code}, {corner.name}",
              f".include {corner.header}", f".include {corner.netlist}", f".include {STDCELL}",
              *(f".include {SPICE / name}" for name in ("oscillator.spice", "core.spice", "shuri.spice")),
-             ".option method=gear reltol=1e-4 rshunt=1e9 itl1=500 itl2=500",
+             OPTIONS,
              *supply_lines(corner), *delay_lines(corner, dly_code), *logic_lines(corner, code),
              "* readout",
-             "xshuri vdd 0 iref vrh vrl vsw vin vret clk en rst dis pol",
+             "xshuri vdd 0 iref vrh vrl vsw vin vret zc_clk en rst dis pol",
              ports(code_nodes()),
              "+ dly3 dly2 dly1 dly0 chop zc shuri",
              "cret vret 0 1u",
@@ -433,6 +450,13 @@ def oscillator_start(vsw, rising, vdd, path="xosc"):
     low, high = (0.0, vdd) if rising else (vdd, 0.0)
     return [f".ic v(vsw)={vsw:.6f} v({path}.vg)={virtual_ground():.6f} v({path}.xamp.o1)=0.45",
             f".ic v({path}.xlatch.qi)={low} v({path}.xlatch.qbi)={high}"]
+
+
+def convert_all(corner, jobs, workers=3):
+    """Several conversions side by side, each its own ngspice run on one thread; jobs maps a stem to convert's arguments."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {stem: pool.submit(convert, corner, stem, *arguments) for stem, arguments in jobs.items()}
+    return {stem: future.result() for stem, future in futures.items()}
 
 
 @dataclass(frozen=True)

@@ -95,7 +95,7 @@ def period(code, current):
 .include {netlist}
 .include {ROOT}/design/spice/oscillator.spice
 .include {ROOT}/benches/resonator_load.spice
-.option method=gear reltol=1e-4 itl1=500 itl2=500
+.option method=gear reltol=1e-4 itl1=500 itl2=500 rshunt=1e9
 vdd vdd 0 {vdd}
 {REFERENCES}
 {code_sources(code)}
@@ -107,8 +107,7 @@ xosc vdd 0 ibias vrh vrl {THERM} {BIN} {DLY} vsw chop chopb oscillator
 xload vsw resonator_load
 cchop chop 0 100f
 cchopb chopb 0 100f
-.nodeset v(ibias)=0.5 v(xosc.vbn)=0.47 v(xosc.idac)=0.64 v(xosc.xdac.ref)=0.41
-.ic v(vsw)=0.3 v(xosc.vg)=0.375 v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
+.ic v(vsw)=0.3 v(xosc.vg)=0.375 v(xosc.xamp.o1)=0.45 v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
 .control
 save v(vsw)
 tran 0.5n {tstop:.4g}
@@ -144,7 +143,8 @@ print(f"fit a = {a:.4g} s A, b = {b * 1e9:.3f} ns, worst residual {np.max(np.abs
 
 frequency = 1 / (a / currents + b)
 step_min, step_max = frequency_steps(frequency)
-print(f"f_low_mhz = {frequency[0] / 1e6:.5f}")
-print(f"f_high_mhz = {frequency[-1] / 1e6:.5f}")
+# the end codes are among the transient points, so their frequencies are taken as simulated
+print(f"f_low_mhz = {1e-6 / periods[0]:.5f}")
+print(f"f_high_mhz = {1e-6 / periods[-1]:.5f}")
 print(f"step_min_khz = {step_min / 1e3:.4f}")
 print(f"step_max_khz = {step_max / 1e3:.4f}")

@@ -8,7 +8,7 @@ module readout_cosim (
     input  wire [24:0] IN,
     output wire [31:0] THERM_LOW,
     output wire [30:0] THERM_HIGH,
-    output wire [21:0] OUT
+    output wire [22:0] OUT
 );
 
     // Drive RST inverted, because the bench's output driver on RST is an inverter. Its output is high while
@@ -24,6 +24,7 @@ module readout_cosim (
         .SETTLE(IN[11:2]),
         .CHOP(IN[1]),
         .ZC(IN[0]),
+        .ZC_CLK(OUT[22]),
         .EN(OUT[21]),
         .RST(reset),
         .DIS(OUT[19]),

@@ -2,8 +2,8 @@
 
 import sys
 
-from conversion import (BenchError, Corner, Resonator, compile_logic, convert, feedthrough_amplitude, find_codes,
-                        held_parameters, progress, window_amplitudes)
+from conversion import (BenchError, Corner, Resonator, compile_logic, convert_all, feedthrough_amplitude, find_codes,
+                        held_parameters, progress, require_corner, window_amplitudes)
 from shuri import measure
 
 SQUARE_UV = 360.0
@@ -18,6 +18,7 @@ def series_to_cp(series):
 
 def main():
     corner = Corner.from_environment()
+    require_corner(corner, "rejection")
     delay_code = int(held_parameters()["dly_code"])
     compile_logic(corner)
     frequency = Resonator().f0
@@ -31,10 +32,12 @@ def main():
 
     # Convert the CP square alone, then with an in-phase square beside it.
     feedthrough = Resonator(rm=None, cp=cp)
-    alone = convert(corner, "rejection_cp", code, delay_code, swing, feedthrough, record="rejection_cp.txt")
+    found = convert_all(corner, {
+        "rejection_cp": (code, delay_code, swing, feedthrough, 0.0, "rejection_cp.txt"),
+        "rejection_both": (code, delay_code, swing, feedthrough, INPHASE_UA, "rejection_both.txt"),
+    })
+    alone, both = found["rejection_cp"], found["rejection_both"]
     quadrature_uv, _ = window_amplitudes(corner.folder / "rejection_cp.txt", corner.vdd)
-    inphase_ua = INPHASE_UA
-    both = convert(corner, "rejection_both", code, delay_code, swing, feedthrough, inphase_ua, record="rejection_both.txt")
     _, inphase_uv = window_amplitudes(corner.folder / "rejection_both.txt", corner.vdd)
     quadrature_uv, inphase_uv = abs(quadrature_uv) * 1e6, abs(inphase_uv) * 1e6
     progress(f"{corner.name}: squares of {quadrature_uv:.1f} uV in quadrature and {inphase_uv:.2f} uV in phase")

@@ -2,13 +2,14 @@ Oscillator start-up from the supply ramp
 .include ../design/spice/oscillator.spice
 .include ../design/spice/chop_trim.spice
 .include resonator_load.spice
-.option method=gear reltol=1e-4 itl1=500 itl2=500
+.option method=gear reltol=1e-4 itl1=500 itl2=500 rshunt=1e9
 
 * lowest code, longest period
 .param code=0
 
 * supply ramp, no initial conditions
 vdd vdd 0 pwl(0 0 1u {vdd})
+
 * references and bias, through their own source impedance
 ib ibias 0 10u
 rib ibias 0 100meg
@@ -107,10 +108,16 @@ cchopb chopb 0 100f
 
 .control
 save v(vsw)
-tran 0.5n 4.5u
+tran 0.5n 6.2u
+
+* first level crossed, the other one, then the first again
+meas tran t_low when v(vsw)=0.25 fall=1 from=1u
 meas tran t_high when v(vsw)=0.81 rise=1 from=1u
-meas tran t_low when v(vsw)=0.25 fall=1 from=$&t_high
-meas tran t_end when v(vsw)=0.81 rise=1 from=$&t_low
+if t_low < t_high
+  meas tran t_end when v(vsw)=0.25 fall=1 from=$&t_high
+else
+  meas tran t_end when v(vsw)=0.81 rise=1 from=$&t_low
+end
 let start_us = (t_end - 1u)*1e6
 print start_us
 .endc

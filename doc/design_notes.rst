@@ -10,9 +10,29 @@ Logic co-simulation stalls on a wide port
 
 Bridge outputs are low in the operating point
    The digital outputs of the co-simulated logic enter the operating point at 0 V, whatever the logic will
-   drive once time starts, so the DAC starts at code 0 and settles within the first nanoseconds. The logic
-   decodes the DAC code from CODE while it is idle, so the bench's code is on THERM and BIN from the first
-   time step, and the oscillator's mirrors settle in a few nanoseconds against a 346 ns period.
+   drive once time starts. With RST low the integrator has no DC feedback, and the whole readout's operating
+   point failed. The bench's driver on RST is an inverter fed with the inverted RST, so RST is high in the
+   operating point and the integrator starts in reset. THERM and BIN start at code 0 and take the bench's code
+   within the first nanosecond, because the logic decodes CODE while it is idle.
+
+The whole readout had no operating point
+   Each block's operating point converged in its own bench, but the whole readout's failed after minutes of
+   gmin and source stepping. The conversion bench now runs two smaller operating points first (the oscillator
+   with its bias, and the rest of the readout with the switch controls as the logic leaves them in reset)
+   and gives their node voltages to the whole one as nodesets, which then converges in seconds. Note that a
+   plain op ignores .ic, so these runs take a 2 ps transient and read its first point.
+
+A conversion started near a comparator threshold did not converge
+   Started where the motional current peaks, the 2%-off conversions put VSW within 10 mV of the mid-level, in
+   the mid comparator's high-gain region, and the operating point failed. Every conversion now starts with
+   VSW halfway from its middle to its peak on the rising slope, and the inductor's voltage at that instant is
+   held through the operating point by a source in series with LM, released after 1 ps like the current
+   source across CM.
+
+The zero-cross latch set the time step of a conversion
+   Strobed at 100 MHz for the whole conversion, the StrongARM latch took 60% of the time points, 20 per
+   nanosecond in all. The logic now gates its strobe (ZC_CLK) and runs it only through the sign and discharge
+   phases, which also saves the latch's power during the window.
 
 Floating plates stop the operating point
    The resonator's plate nodes connect only through capacitors, so the operating point failed with a
@@ -66,3 +86,46 @@ Commutator switches nearly off at ss_cold
 Integrator output clipped at ff_cold
    Output and input common modes were first equal at 0.3 V, which clipped 26% at 0.54 V of VOD and lay below the
    zero-cross preamplifier's range. Both references now use 0.373 VDD.
+
+Unity-gain VSW buffer without an input stage
+   The buffer's input had to follow 0.22 to 0.84 V, and no input stage does that at ss_cold and 1.08 V. C_T
+   (two 5 pF cap_cmim) is now the feedback capacitor of vsw_amp, a two-stage Miller amplifier with a PMOS
+   input, whose input VG stays at VRL + (VRH - VRL)/4, about 0.375 V. The motional current flows into the
+   amplifier's output and never reaches C_T.
+
+VSW jumped at each turn
+   The amplifier's output carried the whole ramp current, so each reversal stepped VSW by about 90 mV. The idle
+   ramp source is now steered into VSW instead of a rail, so the output current stays constant and the
+   amplifier carries only the plate current.
+
+Turn overshoot from the amplifier
+   A residual error on VG of slope x Cc / gm1 (about 13 mV) flips at each turn, overshot VSW by about 30 mV and
+   set CHOP's rising and falling delays 0.7 ns apart at tt. Cc was cut to 0.25 pF and the input tail raised to
+   30 uA.
+
+Comparator too slow
+   The first comparator (NMOS and PMOS pairs into a self-biased inverter) took 5 to 9 ns and had 5 mV of
+   systematic offset. Two resistor-loaded NMOS stages and a mirror stage take 2 to 3 ns.
+
+VRL cannot be sensed directly
+   The NMOS-input comparator stops working below about 0.25 V at ss_cold (DC sweep at ss_cold and 1.08 V: the
+   threshold error is 0.1 to 0.3 mV from 0.30 to 1.05 V, 0.6 mV at 0.25 V, 2.5 mV at 0.20 V and 14 mV at
+   0.15 V). Both window comparators watch VSWD = (VSW + VRH)/2 from two matched rppd: the high comparator
+   against VRH, and the low one against VMID, which is VSW against VRL. Both turns then see the same half
+   slope and the same lag. The mid comparator watches VSW directly.
+
+Oscillator operating point and time step
+   The high-gain amplifier nodes failed the operating point at ss_cold; the benches give the amplifier's first
+   stage an initial condition and use rshunt=1e9 with itl1 and itl2 at 500. With gear and a 1 or 2 ns step the
+   transient stopped with "timestep too small" at the mid comparator's edge, so the oscillator runs use a
+   0.5 ns step.
+
+Slow start of the DAC
+   About 200 pF of unit gate, needed for 0.2% matching, charged from 10 uA, so the DAC ran only about 1 us
+   after the supply ramp. A start-up follower charges the reference node and a detector turns it off before
+   the reference reaches its final value.
+
+Frequency plan changed
+   Each period carries about 50 ns of turn overhead, not 4 x 2 ns: the recovery of VG, about 3 ns of comparator
+   delay at half slope and the lag of VSWD. I0 is therefore 13.1 uA and I_LSB 32.9 nA instead of 14.8 uA and
+   27.4 nA.

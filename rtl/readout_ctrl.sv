@@ -24,7 +24,8 @@ module readout_ctrl #(
     output logic [10:0] RESULT,
     output logic       SIGN,
     output logic       OVF,
-    output logic       READY
+    output logic       READY,
+    output logic       ZC_CLK
 );
 
     typedef enum logic [2:0] {
@@ -45,6 +46,15 @@ module readout_ctrl #(
     logic       window_done;
 
     wire chop_rose = chop_sync[1] & ~chop_sync[2];
+
+    // Zero-cross strobe, running only while the sign and the discharge are read
+    logic strobe_enable, strobe_gate;
+
+    always_latch begin
+        if (!CLK) strobe_gate = strobe_enable;
+    end
+
+    assign ZC_CLK = CLK & strobe_gate;
     wire done_seen = done_sync[1];
 
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -68,6 +78,7 @@ module readout_ctrl #(
             count <= '0;
             periods_seen <= '0;
             zc_sign <= 1'b0;
+            strobe_enable <= 1'b0;
             arm <= 1'b0;
             RST <= 1'b1;
             DIS <= 1'b0;
@@ -113,6 +124,7 @@ module readout_ctrl #(
 
                 WINDOW: if (done_seen) begin
                     arm <= 1'b0;
+                    strobe_enable <= 1'b1;
                     state <= SIGNING;
                 end
 
@@ -131,6 +143,7 @@ module readout_ctrl #(
                 DISCHARGING: begin
                     if (ZC != zc_sign || count == 11'd2047) begin
                         DIS <= 1'b0;
+                        strobe_enable <= 1'b0;
                         RESULT <= count;
                         SIGN <= ~zc_sign;
                         OVF <= (ZC == zc_sign);

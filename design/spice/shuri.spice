@@ -1,6 +1,6 @@
 * SHURI analog macro
 
-.subckt shuri VDD VSS IREF VRH VRL VSW VIN VRET CLK EN RST DIS POL
+.subckt shuri VDD VSS IREF VRH VRL VSW VIN VRET ZC_CLK EN RST DIS POL
 + THERM[62] THERM[61] THERM[60] THERM[59] THERM[58] THERM[57] THERM[56] THERM[55] THERM[54] THERM[53] THERM[52] THERM[51]
 + THERM[50] THERM[49] THERM[48] THERM[47] THERM[46] THERM[45] THERM[44] THERM[43] THERM[42] THERM[41] THERM[40] THERM[39]
 + THERM[38] THERM[37] THERM[36] THERM[35] THERM[34] THERM[33] THERM[32] THERM[31] THERM[30] THERM[29] THERM[28] THERM[27]
@@ -30,7 +30,7 @@ xamp VDD VSS ib_amp VIN VRET va input_amp
 xcore VDD VSS ib_gm ib_int va CHOP chopb EN RST iop ion vop von core
 
 * dual-slope discharge and zero cross
-xdis VDD VSS ib_dis CLK iop ion vop von DIS POL ZC discharge
+xdis VDD VSS ib_dis ZC_CLK iop ion vop von DIS POL ZC discharge
 
 * estimated wire loads between blocks
 Cw_ib_osc ib_osc VSS 20f

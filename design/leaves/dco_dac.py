@@ -1,0 +1,51 @@
+# DCO current DAC
+
+from tools.leaf_schematic import nmos, pmos
+
+PORTS = [
+    ("VDD", "inout"),
+    ("VSS", "inout"),
+    ("IBIAS", "inout"),
+    ("THERM[62:0]", "in"),
+    ("BIN[3:0]", "in"),
+    ("OUT", "inout"),
+]
+
+NOTES = [
+    "DCO current DAC, 6 unary + 4 binary bits\n"
+    "VDD 1.08 to 1.32 V, IBIAS 10 uA out of the pin\n"
+    "OUT sinks I0 + CODE x I_LSB, 13.1 uA + CODE x 32.9 nA at typical\n"
+    "I_LSB = 10 uA / (16 x 19)\n"
+    "OUT must sit at 0.35 V or more",
+]
+
+DEVICES = [
+    # bias and start-up
+    pmos("MPB", "IBIAS", "IBIAS", "VDD", "VDD", w="4u", l="2u", reason="bias diode, 10 uA"),
+    pmos("MPR", "ref", "IBIAS", "VDD", "VDD", w="4u", l="2u", reason="10 uA into the reference"),
+    nmos("MSU", "VDD", "start", "ref", "VSS", w="2u", l="0.13u",
+         reason="charges the 200 pF of unit gates at power-up"),
+    nmos("MSD", "start", "ref", "VSS", "VSS", w="4u", l="0.5u", reason="turns MSU off below the final ref"),
+    pmos("MSP", "start", "IBIAS", "VDD", "VDD", w="0.4u", l="2u", reason="1 uA pull-up"),
+
+    # reference and unary cells
+    nmos("MR[18:0]", "ref", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16, reason="reference, one unit each"),
+    nmos("MU[62:0]", "unit[62:0]", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16,
+         reason="unit 16 LSB, sigma(I)/I 0.2%"),
+    nmos("MS[62:0]", "OUT", "THERM[62:0]", "unit[62:0]", "VSS", w="0.5u", l="0.13u",
+         reason="switch, few mV drop"),
+
+    # offset current cells
+    nmos("MZ[24:0]", "zero[24:0]", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16, reason="I0 units"),
+    nmos("MSZ[24:0]", "OUT", "VDD", "zero[24:0]", "VSS", w="0.5u", l="0.13u", reason="always on, like MS"),
+
+    # binary cells
+    nmos("MB3", "lsb3", "ref", "VSS", "VSS", w="1.6u", l="80u", ng=8, reason="8 fingers of a unit"),
+    nmos("MSB3", "OUT", "BIN[3]", "lsb3", "VSS", w="0.5u", l="0.13u"),
+    nmos("MB2", "lsb2", "ref", "VSS", "VSS", w="0.8u", l="80u", ng=4, reason="4 fingers of a unit"),
+    nmos("MSB2", "OUT", "BIN[2]", "lsb2", "VSS", w="0.5u", l="0.13u"),
+    nmos("MB1", "lsb1", "ref", "VSS", "VSS", w="0.4u", l="80u", ng=2, reason="2 fingers of a unit"),
+    nmos("MSB1", "OUT", "BIN[1]", "lsb1", "VSS", w="0.5u", l="0.13u"),
+    nmos("MB0", "lsb0", "ref", "VSS", "VSS", w="0.2u", l="80u", reason="1 fingers of a unit"),
+    nmos("MSB0", "OUT", "BIN[0]", "lsb0", "VSS", w="0.5u", l="0.13u"),
+]

@@ -1,0 +1,124 @@
+# Discharge
+
+from tools.leaf_schematic import nmos, pmos, rhigh
+
+PORTS = [
+    ("VDD", "inout"),
+    ("VSS", "inout"),
+    ("IBIAS", "inout"),
+    ("CLK", "in"),
+    ("IOP", "inout"),
+    ("ION", "inout"),
+    ("VOP", "in"),
+    ("VON", "in"),
+    ("DIS", "in"),
+    ("POL", "in"),
+    ("ZC", "out"),
+]
+
+NOTES = [
+    "Discharge",
+    "VDD 1.08 to 1.32 V, about 25 uA at typical, IBIAS 10 uA out of the pin\n"
+    "I_DIS = IBIAS / 330 (30 nA) into IOP and out of ION with DIS and POL high, reversed with POL low,\n"
+    "parked on ndump with DIS low. IOP and ION at 0.35 V (virtual ground of the integrator)\n"
+    "ZC: preamplifier (gain 9, VOP and VON from 0.4 to 0.8 V) and a latch strobed on CLK rising, high when VOP > VON",
+]
+
+DEVICES = [
+    # discharge current reference
+    pmos("MPBIAS[9:0]", "IBIAS", "IBIAS", "VDD", "VDD", w="2u", l="2u",
+         reason="ten 1 uA units, pin above 0.45 V"),
+    pmos("MPSTEP", "ncascode", "IBIAS", "VDD", "VDD", w="2u", l="2u", reason="one unit, 1 uA"),
+    rhigh("RCASCODE", "ncascode", "nstep", w="0.5u", l="85u",
+          reason="0.27 V at 1 uA, holds the\nMNCOPY drain near 0.3 V"),
+    nmos("MNSTEP[32:0]", "nstep", "nstep", "VSS", "VSS", w="0.6u", l="32u",
+         reason="33 units of 30 nA\nmoderate inversion, L for matching"),
+    nmos("MNSINK", "nsink", "nstep", "VSS", "VSS", w="0.6u", l="32u", reason="I_DIS sink, one unit"),
+    nmos("MNCOPY", "ncopy_low", "nstep", "VSS", "VSS", w="0.6u", l="32u", reason="I_DIS for the source side"),
+    nmos("MNCOPYC", "ncopy", "ncascode", "ncopy_low", "VSS", w="0.3u", l="4u",
+         reason="holds MNCOPY at the VDS of MNSINK"),
+    pmos("MPCOPY", "ncopy", "ncopy", "VDD", "VDD", w="0.6u", l="32u", reason="30 nA diode"),
+    pmos("MPSOURCE", "nsource", "ncopy", "VDD", "VDD", w="0.6u", l="32u",
+         reason="I_DIS source, 1:1 with MPCOPY"),
+
+    # polarity switches and dump
+    nmos("MSPOSP", "nsource", "di_pos", "IOP", "VSS", w="0.15u", l="0.13u",
+         reason="minimum switches\nkeep injected charge small"),
+    nmos("MSPOSN", "ION", "di_pos", "nsink", "VSS", w="0.15u", l="0.13u"),
+    nmos("MSNEGP", "nsource", "di_neg", "ION", "VSS", w="0.15u", l="0.13u"),
+    nmos("MSNEGN", "IOP", "di_neg", "nsink", "VSS", w="0.15u", l="0.13u"),
+    nmos("MSDUMPP", "nsource", "di_dis_b", "ndump", "VSS", w="0.15u", l="0.13u",
+         reason="idle I_DIS goes to ndump"),
+    nmos("MSDUMPN", "ndump", "di_dis_b", "nsink", "VSS", w="0.15u", l="0.13u"),
+    rhigh("RDUMPTOP", "VDD", "ndump", w="0.5u", l="96u",
+          reason="ndump near 0.35 V,\nclose to the IOP/ION level"),
+    rhigh("RDUMPBOT", "ndump", "VSS", w="0.5u", l="39u", reason="3 uA divider"),
+
+    # switch drive logic
+    pmos("MPDIS", "di_dis_b", "DIS", "VDD", "VDD", w="0.6u", l="0.13u", reason="switch drive, minimum size"),
+    nmos("MNDIS", "di_dis_b", "DIS", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPPOL", "di_pol_b", "POL", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNPOL", "di_pol_b", "POL", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPPOSA", "di_pos_b", "DIS", "VDD", "VDD", w="0.6u", l="0.13u"),
+    pmos("MPPOSB", "di_pos_b", "POL", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNPOSA", "di_pos_b", "DIS", "di_pos_mid", "VSS", w="0.6u", l="0.13u"),
+    nmos("MNPOSB", "di_pos_mid", "POL", "VSS", "VSS", w="0.6u", l="0.13u"),
+    pmos("MPPOS", "di_pos", "di_pos_b", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNPOS", "di_pos", "di_pos_b", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPNEGA", "di_neg_b", "DIS", "VDD", "VDD", w="0.6u", l="0.13u"),
+    pmos("MPNEGB", "di_neg_b", "di_pol_b", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNNEGA", "di_neg_b", "DIS", "di_neg_mid", "VSS", w="0.6u", l="0.13u"),
+    nmos("MNNEGB", "di_neg_mid", "di_pol_b", "VSS", "VSS", w="0.6u", l="0.13u"),
+    pmos("MPNEG", "di_neg", "di_neg_b", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNNEG", "di_neg", "di_neg_b", "VSS", "VSS", w="0.3u", l="0.13u"),
+
+    # zero-crossing preamplifier
+    pmos("MPTAIL[3:0]", "ntail", "IBIAS", "VDD", "VDD", w="2u", l="2u", reason="4 uA for the preamplifier"),
+    nmos("MNTAILREF", "ntail", "ntail", "VSS", "VSS", w="10u", l="0.5u",
+         reason="wide, tail VDsat below 0.1 V"),
+    nmos("MNTAIL", "ncommon", "ntail", "VSS", "VSS", w="10u", l="0.5u", reason="preamplifier tail, 4 uA"),
+    nmos("MNPREP", "pre_n", "VOP", "ncommon", "VSS", w="2u", l="1u",
+         reason="weak inversion, works down to\n0.4 V common mode, 18 fF input"),
+    nmos("MNPREN", "pre_p", "VON", "ncommon", "VSS", w="2u", l="1u"),
+    rhigh("RPREP", "VDD", "pre_p", w="0.5u", l="50u", reason="150 k, gain 9 at 2 uA"),
+    rhigh("RPREN", "VDD", "pre_n", w="0.5u", l="50u"),
+
+    # strobed latch
+    nmos("MNLATCH", "sa_tail", "CLK", "VSS", "VSS", w="1u", l="0.13u", reason="strobe on CLK rising"),
+    nmos("MNLATP", "sa_x", "pre_p", "sa_tail", "VSS", w="2u", l="0.2u",
+         reason="latch input pair, area for\n0.6 mV input-referred offset"),
+    nmos("MNLATN", "sa_y", "pre_n", "sa_tail", "VSS", w="2u", l="0.2u"),
+    nmos("MNCROSSX", "do_set_b", "do_reset_b", "sa_x", "VSS", w="0.5u", l="0.13u", reason="regeneration"),
+    nmos("MNCROSSY", "do_reset_b", "do_set_b", "sa_y", "VSS", w="0.5u", l="0.13u"),
+    pmos("MPCROSSX", "do_set_b", "do_reset_b", "VDD", "VDD", w="0.5u", l="0.13u"),
+    pmos("MPCROSSY", "do_reset_b", "do_set_b", "VDD", "VDD", w="0.5u", l="0.13u"),
+    pmos("MPPRECHX", "do_set_b", "CLK", "VDD", "VDD", w="0.3u", l="0.13u",
+         reason="precharge while CLK is low"),
+    pmos("MPPRECHY", "do_reset_b", "CLK", "VDD", "VDD", w="0.3u", l="0.13u"),
+    pmos("MPPRECHSX", "sa_x", "CLK", "VDD", "VDD", w="0.3u", l="0.13u"),
+    pmos("MPPRECHSY", "sa_y", "CLK", "VDD", "VDD", w="0.3u", l="0.13u"),
+
+    # set and reset inverters
+    pmos("MPSET", "do_set", "do_set_b", "VDD", "VDD", w="0.6u", l="0.13u",
+         reason="equal latch loads\nwhatever the held state"),
+    nmos("MNSET", "do_set", "do_set_b", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPRESET", "do_reset", "do_reset_b", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNRESET", "do_reset", "do_reset_b", "VSS", "VSS", w="0.3u", l="0.13u"),
+
+    # hold latch
+    pmos("MPHOLDQA", "do_q_mid", "do_reset", "VDD", "VDD", w="1.2u", l="0.13u",
+         reason="holds ZC until the next rising edge"),
+    pmos("MPHOLDQB", "do_q", "do_q_b", "do_q_mid", "VDD", w="1.2u", l="0.13u"),
+    nmos("MNHOLDQA", "do_q", "do_reset", "VSS", "VSS", w="0.3u", l="0.13u"),
+    nmos("MNHOLDQB", "do_q", "do_q_b", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPHOLDQBA", "do_q_b_mid", "do_set", "VDD", "VDD", w="1.2u", l="0.13u"),
+    pmos("MPHOLDQBB", "do_q_b", "do_q", "do_q_b_mid", "VDD", w="1.2u", l="0.13u"),
+    nmos("MNHOLDQBA", "do_q_b", "do_set", "VSS", "VSS", w="0.3u", l="0.13u"),
+    nmos("MNHOLDQBB", "do_q_b", "do_q", "VSS", "VSS", w="0.3u", l="0.13u"),
+
+    # output buffer
+    pmos("MPZC", "ZC", "do_q_b", "VDD", "VDD", w="0.6u", l="0.13u", reason="output buffer"),
+    nmos("MNZC", "ZC", "do_q_b", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPDUMMY", "do_dummy", "do_q", "VDD", "VDD", w="0.6u", l="0.13u", reason="balances the latch load"),
+    nmos("MNDUMMY", "do_dummy", "do_q", "VSS", "VSS", w="0.3u", l="0.13u"),
+]
