@@ -54,15 +54,15 @@ pending:
 test: netlist logic pytest signoff
 
 readout: netlist
-	signoff sim benches/tools.toml readout --corner tt
+	SHURI_CORNERS=all signoff sim benches/tools.toml readout --corner tt
 
 trim: netlist
 	signoff sim benches/tools.toml trim --corner tt
 
-# conversions at the corners that CI leaves out, with their results recorded in doc/runs
+# the conversions that CI leaves out, with their results recorded in doc/runs
 corners: netlist
 	@mkdir -p doc/runs
-	for corner in ss_hot ss_cold ff_cold; do \
+	for corner in tt ss_hot ss_cold ff_cold; do \
 	    for bench in chain rejection; do \
 	        SHURI_CORNERS=all signoff sim signoff/shuri.toml $$bench --corner $$corner --samples 0 \
 	            2>&1 | tee doc/runs/$$bench.$$corner.txt; \

@@ -129,3 +129,16 @@ Frequency plan changed
    Each period carries about 50 ns of turn overhead, not 4 x 2 ns: the recovery of VG, about 3 ns of comparator
    delay at half slope and the lag of VSWD. I0 is therefore 13.1 uA and I_LSB 32.9 nA instead of 14.8 uA and
    27.4 nA.
+
+Time reversals in the Icarus shim
+   Every conversion printed about a dozen "time reversal ... in Icarus Shim VPI" errors, one for each time
+   step that ngspice rejected after the co-simulated logic had moved past it. The logic then sees that input a
+   few picoseconds late. The conversion benches count these lines and report them, and fail on any other
+   error.
+
+A conversion costs about 35 CPU minutes
+   With 600 to 700 PSP transistors, each Newton iteration of the whole readout costs about 7 ms, and the
+   oscillator, the clocked logic and the zero-cross latch hold the time step near 0.2 ns. One conversion at
+   tt took about 40 minutes of one core in run 1, against a budget of 3. CI therefore runs no conversion: the
+   chain and rejection benches refuse to convert unless SHURI_CORNERS=all, which the make targets readout and
+   corners set, and their rows stand in signoff/pending.

@@ -30,8 +30,8 @@ Review of the plan
      - The frequency plan left out the ramp node's load and counted the turn delay once, so code 1023 reached
        only 2.72 MHz at the slow corners.
      - blocks rows
-     - T = 2 C 0.62 V / I + 4 td with td of 2 ns or less at ss_cold, I0 of 14.8 uA and I_LSB of 27.4 nA;
-       every oscillator bench loads VSW.
+     - T = 2 C 0.62 V / I + the turn overhead, and every oscillator bench loads VSW. The built oscillator
+       carries about 50 ns of overhead per period, so I0 is 13.1 uA and I_LSB 32.9 nA (see the design notes).
      - dco bench at every corner (rows dco_low, dco_high)
    * - R3
      - One comparator cell cannot sense 0.22, 0.53 and 0.84 V at 1.08 V, so one turn never fires.
@@ -92,7 +92,8 @@ Review of the plan
      - CI's CPU time of 220 to 260 minutes is near the 30-minute aim on 8 cores.
      - degrades margin
      - Faults aim at short benches, transients stop at READY, and a conversion costs 3 minutes or less.
-     - CI wall time, recorded in the README
+     - not met: a conversion costs about 35 CPU minutes, so CI runs none and the conversions are make targets
+       (listed in signoff/pending)
 
 Second review
 -------------

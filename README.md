@@ -22,7 +22,27 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
 
 ## Results
 
-RESULTS_TABLE
+This is a first cut: every block is transistors on the schematic, nothing is drawn yet, and the figures below come from the schematic. Each figure names its run: `run 1` is the `signoff run signoff/shuri.toml` of 20 December 2026 on commit f65f58b, in which the chain and rejection benches still converted at tt. Rows that are not met are listed, with their reasons, in signoff/pending, which `make test` prints.
+
+| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Lowest frequency, code 0 (dco.f_low_mhz) | at most 1.3 MHz | 1.084 | 0.950 | 0.927 | 1.255 | met |
+| Highest frequency, code 1023 (dco.f_high_mhz) | at least 2.89 MHz | 3.419 | 2.907 | 2.920 | 3.978 | met |
+| Smallest step (dco.step_min_khz) | at least 0 kHz | 1.99 | 1.62 | 1.70 | 2.32 | met |
+| Largest step (dco.step_max_khz) | at most 3 kHz | 2.57 | 2.22 | 2.20 | 2.98 | met |
+| Input-referred noise at 2.89 MHz, .noise estimate without folding (noise.input_nv) | at most 4 nV/rtHz | 2.46 | 3.60 | 2.00 | 1.79 | met |
+| Integrator differential phase margin (loop.pm_deg) | at least 55 deg | 75.4 | 76.0 | 81.9 | 74.0 | met |
+| Lowest common-mode phase margin of the core (loop.cm_pm_deg) | at least 45 deg | 67.0 | 68.3 | 69.5 | 64.6 | met |
+| VSW amplifier phase margin, own row (vsw_loop.pm_deg) | at least 45 deg | 51.8 | 55.1 | 56.5 | 49.1 | met |
+| Oscillator start-up (startup.start_us) | at most 5 us | 3.89 | over 5.3 | 4.15 | 2.81 | not met at ss_hot |
+| CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.53 | | | | not met |
+| Quadrature rejection (rejection.rejection_db) | at least 38 dB | CP square alone reads 329 codes | | | | not run in CI |
+| Power during a conversion (chain.power_mw) | at most 2.5 mW | 1.04 in the CP-alone conversion | | | | not run in CI |
+| Peak code, peak contrast (chain) | 540 to 660, at least 10 dB | see doc/runs | | | | not run in CI |
+
+All figures are from run 1, on the schematic. The dco rows under mismatch (10 samples at tt) give at most 1.10 MHz at code 0, at least 3.34 MHz at code 1023, and steps of 1.79 to 2.69 kHz in the samples that run 1 had finished when this table was written. The power figure is the mean supply current of the CP-alone conversion of the rejection bench at code 783 (2.890 MHz), times 1.2 V.
+
+A conversion of the whole readout takes about 35 CPU minutes in ngspice, against a budget of 3, so CI runs none: the chain and rejection rows are pending in CI, and `make readout` and `make corners` run them with their results recorded in doc/runs.
 
 ## Using it
 
