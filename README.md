@@ -38,11 +38,11 @@ This is a first cut: every block is transistors on the schematic, nothing is dra
 | CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.53 | | | | not met |
 | Quadrature rejection (rejection.rejection_db) | at least 38 dB | CP square alone reads 329 codes | | | | not run in CI |
 | Power during a conversion (chain.power_mw) | at most 2.5 mW | 1.04 in the CP-alone conversion | | | | not run in CI |
-| Peak code, peak contrast (chain) | 540 to 660, at least 10 dB | see doc/runs | | | | not run in CI |
+| Peak code, peak contrast (chain) | 540 to 660, at least 10 dB | unfinished in run 1; 306 codes 2% below the peak | | | | not run in CI |
 
-All figures are from run 1, on the schematic. The dco rows under mismatch (10 samples at tt) give at most 1.10 MHz at code 0, at least 3.34 MHz at code 1023, and steps of 1.79 to 2.69 kHz in the samples that run 1 had finished when this table was written. The power figure is the mean supply current of the CP-alone conversion of the rejection bench at code 783 (2.890 MHz), times 1.2 V.
+All figures are from run 1, on the schematic. The dco rows under mismatch (10 samples at tt) give at most 1.10 MHz at code 0, at least 3.34 MHz at code 1023, and steps of 1.79 to 2.69 kHz in the seven samples that run 1 finished. Three samples did not finish within the bench's 20-minute limit on a machine loaded by the conversions. The power figure is the mean supply current of the CP-alone conversion of the rejection bench at code 783 (2.890 MHz), times 1.2 V.
 
-A conversion of the whole readout takes about 35 CPU minutes in ngspice, against a budget of 3, so CI runs none: the chain and rejection rows are pending in CI, and `make readout` and `make corners` run them with their results recorded in doc/runs.
+A conversion of the whole readout takes about 35 CPU minutes in ngspice, against a budget of 3, so CI runs none: the chain and rejection rows are pending in CI, and `make readout` and `make corners` run them with their results recorded in doc/runs, where run1.rst holds what run 1 converted at tt.
 
 ## Using it
 
