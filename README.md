@@ -54,7 +54,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the Icarus co-simu
 | `make test` | netlists every leaf, compiles the logic, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make trim` | the CHOP delay trim search at typical, which rewrites design/spice/chop_trim.spice |
 
-`make test` is what CI runs (`.ci/run`, which also installs what the project uses).
+`make test` is what CI runs (`.ci/run`, which also installs what the project uses). A clean clone's `.ci/run` took 41 minutes 42 seconds of wall time and 249 CPU minutes on 8 cores and ended with SIGNOFF OPEN (16 of 29 specification items met, the rest pending), against an aim of 30 minutes; the dco bench's ten mismatch samples and its four corners take most of it.
 
 ## Layout of the repository
 
