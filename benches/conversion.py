@@ -28,14 +28,12 @@ VRH = 0.84
 VRL = 0.22
 IREF = 10e-6
 PLATE_DC = 0.5
-CLOCK_PERIOD = 10e-9
 
 # Frequency plan of the DAC at typical, which shapes the code search
 PLAN_OFFSET = 13.1e-6
 PLAN_LSB = 32.9e-9
 PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
-OFFSET_CODES = PLAN_OFFSET / PLAN_LSB
 SETTLE_TIME = 0.3e-6
 
 # ngspice's default relative tolerance for conversions, where 1e-4 took 1.7 times the time points. The
@@ -193,7 +191,7 @@ def resonator_lines(resonator, state=None, inphase_ua=0.0, vret="vret"):
     return lines
 
 
-def oscillator_deck(corner, code, dly_code, resonator, stop, vsw=None, rising=True, operating_point=False):
+def oscillator_deck(corner, code, dly_code, resonator, stop, vsw=None, rising=True, raw=None):
     """The oscillator alone at one code, with its bias and the loaded plates."""
     lines = [f"* oscillator at code {code}, {corner.name}",
              f".include {corner.header}", f".include {corner.netlist}",
@@ -216,8 +214,8 @@ def oscillator_deck(corner, code, dly_code, resonator, stop, vsw=None, rising=Tr
     lines += ["* read resistor and its return", "xrread vin vret 0 rsil w=2u l=28u m=1 b=0", "cret vret 0 1u",
               "vret_source vret_s 0 0.45", "rret vret_s vret 100"]
     lines += oscillator_start(VRL + 0.75 * (VRH - VRL) if vsw is None else vsw, rising, corner.vdd)
-    if operating_point:
-        lines += first_point("hint_oscillator.raw")
+    if raw:
+        lines += first_point(raw)
     else:
         lines += [".control", "set num_threads=1", f"tran 0.5n {stop:.4g}", "wrdata oscillator.txt v(vsw) v(vin,vret)",
                   "quit", ".endc", ".end"]
@@ -367,15 +365,17 @@ def in_macro(name):
     return f"xshuri.{name}" if name.startswith("x") or name in MACRO_NETS else name
 
 
-def readout_hints(corner, code, dly_code, vsw, rising, resonator):
+def readout_hints(corner, prefix, code, dly_code, vsw, rising, resonator):
     """Nodesets for the whole readout from two smaller operating points.
 
     The whole readout's operating point does not converge from ngspice's own start, but each half does: the
     oscillator with its bias, and the rest of the readout with the switch controls as the logic leaves them
-    in reset. Their node voltages are close enough to start the whole one.
+    in reset. Their node voltages are close enough to start the whole one. Their files carry the prefix of
+    their conversion, because conversions run side by side in one folder.
     """
     vdd = corner.vdd
-    oscillator = oscillator_deck(corner, code, dly_code, resonator, 0, vsw=vsw, rising=rising, operating_point=True)
+    stems = (f"{prefix}_hint_oscillator", f"{prefix}_hint_rest")
+    oscillator = oscillator_deck(corner, code, dly_code, resonator, 0, vsw=vsw, rising=rising, raw=f"{stems[0]}.raw")
     rest = [f"* readout without its oscillator, {corner.name}",
             f".include {corner.header}", f".include {corner.netlist}", f".include {SPICE / 'core.spice'}",
             OPTIONS,
@@ -389,9 +389,9 @@ def readout_hints(corner, code, dly_code, vsw, rising, resonator):
             "xdis vdd 0 ib_dis clk iop ion vop von dis pol zc discharge",
             "cret vret 0 1u", "cvin vin 0 1p",
             f".ic v(xdis.do_q)=0 v(xdis.do_q_b)={vdd}",
-            *operating_hints(vdd), *first_point("hint_rest.raw")]
+            *operating_hints(vdd), *first_point(f"{stems[1]}.raw")]
     hints = {}
-    for stem, deck in (("hint_oscillator", oscillator), ("hint_rest", "\n".join(rest) + "\n")):
+    for stem, deck in zip(stems, (oscillator, "\n".join(rest) + "\n")):
         run_spice(corner, stem, deck)
         voltages = node_voltages(corner.folder / f"{stem}.raw")
         if len(voltages) < 20:
@@ -486,7 +486,7 @@ def start(resonator, swing):
 
 def convert(corner, stem, code, dly_code, swing, resonator, inphase_ua=0.0, record=None):
     state = start(resonator, swing)
-    hints = readout_hints(corner, code, dly_code, swing.middle + state.vsw, state.rising, resonator)
+    hints = readout_hints(corner, stem, code, dly_code, swing.middle + state.vsw, state.rising, resonator)
     text = run_spice(corner, stem, conversion_deck(corner, code, dly_code, swing, resonator, inphase_ua, record,
                                                    hints=hints))
     level = corner.vdd / 2

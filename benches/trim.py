@@ -12,9 +12,10 @@ from shuri import measure
 CODES = range(16)
 
 
-def residue(corner, code, swing, delay_code, record=None):
+def residue(corner, code, swing, delay_code):
+    """The CP-alone reading at one delay code, with its waveforms kept for the nominal delay."""
     feedthrough = Resonator(rm=None)
-    return convert(corner, f"trim_{delay_code}", code, delay_code, swing, feedthrough, record=record).signed
+    return convert(corner, f"trim_{delay_code}", code, delay_code, swing, feedthrough, record=f"trim_{delay_code}.txt").signed
 
 
 def main():
@@ -39,9 +40,7 @@ def main():
         progress(f"the CP residue keeps its sign over the delay range, so code {best} leaves {found[best]} codes")
 
     # Measure the nominal CHOP delay that the held code gives.
-    record = f"trim_{best}_record.txt"
-    residue(corner, code, swing, best, record=record)
-    samples, (vsw, _, chop, enable) = read_wrdata(corner.folder / record, 4)
+    samples, (vsw, _, chop, _) = read_wrdata(corner.folder / f"trim_{best}.txt", 4)
     delays, _ = measure.chop_delays(samples, vsw, chop, corner.vdd / 2)
     nominal = float(np.mean(delays))
 
