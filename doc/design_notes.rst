@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while the design was built, with its cause and the fix.
+Each note is a failure met while the design was built, with its cause and the fix. Its figures are on the schematic. They come from single-bench `signoff sim` runs made while each block was designed, at the corner named beside them, unless a note names run 1 (see the README).
 
 Logic co-simulation stalls on a wide port
    The chain bench hung at its first time step when readout_ctrl's outputs reached ngspice as one 85-bit
