@@ -2,12 +2,11 @@
 
 import sys
 
-from conversion import (BenchError, Corner, compile_logic, convert_all, find_codes, held_parameters, progress,
-                        require_corner)
+from conversion import BenchError, Corner, compile_logic, convert_all, find_codes, held_parameters, progress
 from shuri import measure
 from shuri.resonator import Resonator
 
-OFFSETS = {"below": 0.98, "peak": 1.0, "above": 1.02}
+OFFSETS = {"peak": 1.0, "below": 0.98, "above": 1.02}
 
 
 def readings(corner, labels):
@@ -18,22 +17,26 @@ def readings(corner, labels):
     targets = {label: OFFSETS[label] * resonator.f0 for label in labels}
     progress(f"{corner.name}: finding the codes nearest {', '.join(f'{value / 1e6:.4f}' for value in targets.values())} MHz")
     codes = find_codes(corner, delay_code, list(targets.values()), resonator)
-    jobs = {f"chain_{label}": (codes[target][0], delay_code, codes[target][1], resonator) for label, target in targets.items()}
+    jobs = {f"chain_{label}": (codes[target][0], delay_code, codes[target][1], resonator)
+            for label, target in targets.items()}
     found = convert_all(corner, jobs)
     return {label: found[f"chain_{label}"] for label in targets}
 
 
 def main():
     corner = Corner.from_environment()
-    require_corner(corner, "chain")
-    found = readings(corner, ("below", "peak", "above"))
+    found = readings(corner, ("peak", "below", "above"))
     peak = found["peak"]
     contrast = measure.contrast_db(peak.signed, found["below"].signed, found["above"].signed)
     print(f"below_code = {found['below'].signed}")
     print(f"above_code = {found['above'].signed}")
+    print(f"peak_signed = {peak.signed}")
+    print(f"peak_mhz = {peak.frequency / 1e6:.5f}")
     print(f"contrast_db = {contrast:.3f}")
     print(f"peak_code = {abs(peak.signed)}")
     print(f"power_mw = {peak.power_mw:.4f}")
+    print(f"drift_pct = {max(abs(reading.drift_pct) for reading in found.values()):.4f}")
+    print(f"motional_error_pct = {max(abs(reading.motional_ratio - 1) for reading in found.values()) * 100:.3f}")
 
 
 if __name__ == "__main__":

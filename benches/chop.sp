@@ -2,7 +2,9 @@ Oscillator CHOP placement
 .include ../design/spice/oscillator.spice
 .include ../design/spice/chop_trim.spice
 .include resonator_load.spice
-.option method=gear reltol=1e-4 itl1=500 itl2=500 rshunt=1e9
+* Plain Newton diverges on the delay line's inverter chain and leaves NaN behind for the homotopy that
+* follows, so the operating point goes straight to gmin stepping.
+.option method=gear reltol=1e-4 noopiter
 .param code={code_2p89}
 
 vdd vdd 0 {vdd}
@@ -103,14 +105,20 @@ xload vsw resonator_load
 cchop chop 0 100f
 cchopb chopb 0 100f
 
-* start on the rising slope with the ramp sinking from VG
-* The amplifier's first stage is pinned too, and every node has 1 Gohm to ground (rshunt),
-* because the operating point does not converge at every corner without them.
-.ic v(vsw)=0.3 v(xosc.vg)=0.375 v(xosc.xamp.o1)=0.45 v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
+* oscillator state at t = 0
+* VSW starts at the mid-level on the rising slope, so that the operating point loads VRH as the running
+* triangle does on average. The ramp sinks from VG, and the comparators and the latch match that slope.
+.ic v(vsw)=0.53 v(xosc.vg)=0.375 v(xosc.xamp.o1)=0.35
+.ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0
+.ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
 
 .control
 save v(vsw) v(chop)
-tran 0.5n 2.2u 0.7u
+
+* record after about a period of settling
+* At a 2 ns largest step the oscillator's periods scatter by 1.5% at ff_cold, so the largest step is 1 ns.
+tran 1n 1.45u 0.3u 1n
+rusage all
 wrdata chop.txt v(vsw) v(chop)
 .endc
 .end

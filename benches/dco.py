@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""DCO frequency over all codes."""
+"""DCO frequency over all codes"""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,31 +11,40 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from shuri.measure import frequency_steps  # noqa: E402
+from shuri.measure import MeasureError, crossings, frequency_steps, settled_period, swing_vpp, turn_spike  # noqa: E402
+from shuri.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CODES = 1024
-TRANSIENT_CODES = [0, 170, 341, 512, 682, 853, 1023]
-CT_MAX = 11.5e-12
-SWING = 0.7
+TRANSIENT_CODES = [0, 170, 512, 783, 1023]
+SWING_CODE = 783
+VIRTUAL_GROUND = 0.375
 
-header = os.environ["SIGNOFF_HEADER"]
-netlist = os.environ["SIGNOFF_NETLIST"]
-workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-vdd = float(os.environ["SIGNOFF_VDD"])
+# Start each run at the mid-level on the rising slope, so that the operating point loads VRH as the running
+# triangle does on average (VRH settles through 1 kohm and 100 nF, far slower than any run).
+START_VSW = 0.53
 
-THERM = " ".join(f"THERM[{k}]" for k in range(62, -1, -1))
-BIN = " ".join(f"BIN[{k}]" for k in range(3, -1, -1))
-DLY = " ".join(f"DLY[{k}]" for k in range(3, -1, -1))
+# Periods are timed where VSW rises through 0.70 V, clear of the start and of the turns. The first such
+# crossing is left out, because the comparators' kickback on VMID takes about a period to settle.
+PERIOD_LEVEL = 0.70
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-"""
+# At a 2 ns largest step the periods at ff_cold scattered by 1.5% from one cycle to the next without a single
+# rejected step, while 1 ns agreed with 0.5 ns within 1e-4, so the largest step is 1 ns.
+MAX_STEP = 1e-9
+PRINT_STEP = 1e-9
 
-REFERENCES = """ib ibias 0 10u
+# The turn spike lasts a few nanoseconds. Against a 0.25 ns largest step it read 17% low at 1 ns and 1.4% low
+# at 0.5 ns, so the run that measures it takes 0.5 ns.
+SPIKE_STEP = 0.5e-9
+
+# First and last whole periods must agree within this fraction, about a quarter of a mean step at 2.9 MHz.
+SETTLE_TOLERANCE = 2e-4
+
+# Period plan at typical, T = charge / I + turns, which sets each run's stop time
+PLAN_CHARGE = 1.142e-11
+PLAN_TURNS = 49.5e-9
+
+REFERENCES = """* bias current and window levels, each through its own source impedance
+ib ibias 0 10u
 rib ibias 0 100meg
 vrh vrh_src 0 0.84
 rrh vrh_src vrh 1k
@@ -44,107 +54,193 @@ rrl vrl_src vrl 1k
 crl vrl 0 100n
 """
 
-
-def bits(code):
-    therm = [vdd if k < code // 16 else 0.0 for k in range(62, -1, -1)]
-    binary = [vdd if (code >> b) & 1 else 0.0 for b in range(3, -1, -1)]
-    return therm + binary
+THERM = " ".join(f"THERM[{k}]" for k in range(62, -1, -1))
+BIN = " ".join(f"BIN[{k}]" for k in range(3, -1, -1))
+DLY = " ".join(f"DLY[{k}]" for k in range(3, -1, -1))
 
 
-def code_sources(code):
-    names = [f"THERM[{k}]" for k in range(62, -1, -1)] + [f"BIN[{b}]" for b in range(3, -1, -1)]
-    return "\n".join(f"vb{i} {name} 0 {level}" for i, (name, level) in enumerate(zip(names, bits(code))))
+def fail(text):
+    sys.exit(f"dco: {text}")
 
 
-def run(deck_name, text):
-    path = workdir / deck_name
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR") if name not in os.environ]
+    if missing:
+        fail("not run by signoff: " + ", ".join(missing) + " unset")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+HEADER, NETLIST, VDD, WORKDIR = environment()
+
+
+def decoder():
+    """Behavioural sources that turn the voltage on node code into the DAC's bits."""
+    lines = ["* code to thermometer and binary bits"]
+    for k in range(62, -1, -1):
+        lines.append(f"bth{k} THERM[{k}] 0 V = v(code) > {16 * k + 15.5} ? {VDD} : 0")
+    for b in range(3, -1, -1):
+        lines.append(f"bbin{b} BIN[{b}] 0 V = {VDD} * (floor(v(code) / {2 ** b} + 1e-6) - 2 * floor(v(code) / {2 ** (b + 1)} + 1e-6))")
+    return lines
+
+
+def sweep_decoder():
+    """Bits for the sweep index on node index, with the thermometer count running fastest.
+
+    Each step of the sweep then switches one unit, and the binary bits change only 16 times. Stepping through
+    the codes in order switched two bits a step on average, and took three times the iterations.
+    """
+    lines = ["* sweep index to thermometer and binary bits"]
+    for k in range(62, -1, -1):
+        lines.append(f"bth{k} THERM[{k}] 0 V = (v(index) - 64 * floor(v(index) / 64 + 1e-6)) > {k + 0.5} ? {VDD} : 0")
+    for b in range(3, -1, -1):
+        lines.append(f"bbin{b} BIN[{b}] 0 V = {VDD} * (floor(v(index) / {64 * 2 ** b} + 1e-6) - "
+                     f"2 * floor(v(index) / {64 * 2 ** (b + 1)} + 1e-6))")
+    return lines
+
+
+def sweep_codes():
+    index = np.arange(CODES)
+    return 16 * (index % 64) + index // 64
+
+
+def run(stem, text):
+    """Run one deck in the corner's folder and return its log, failing on any ngspice error."""
+    path = WORKDIR / f"{stem}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, capture_output=True, text=True)
-    (workdir / (deck_name + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|timestep too small", result.stdout + result.stderr, re.M | re.I):
-        sys.exit(f"dco: simulation {deck_name} failed, see {deck_name}.log")
-    return result.stdout
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=WORKDIR, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (WORKDIR / f"{stem}.log").write_text(log)
+    found = re.search(r"(?im)^.*timestep too small.*$|^\s*error\b.*$|^.*simulation\(s\) aborted.*$", log)
+    if result.returncode != 0 or found:
+        fail(f"simulation {stem} failed ({found[0].strip() if found else 'exit ' + str(result.returncode)}), see {stem}.log")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"{stem}: {seconds:.1f} CPU s", flush=True)
+    return log
 
 
 def dac_currents():
-    # step the code as one DC sweep, with the bits decoded by behavioural sources in the bench
-    decode = []
-    for k in range(62, -1, -1):
-        decode.append(f"bth{k} THERM[{k}] 0 V = v(code) > {16 * k + 15.5} ? {vdd} : 0")
-    for b in range(3, -1, -1):
-        decode.append(f"bbin{b} BIN[{b}] 0 V = {vdd} * (floor(v(code) / {2 ** b} + 1e-3) - 2 * floor(v(code) / {2 ** (b + 1)} + 1e-3))")
-    deck = "\n".join(["DCO DAC current for every code", f".include {header}", f".include {netlist}",
-                      ".option itl1=500 itl2=500", f"vdd vdd 0 {vdd}", REFERENCES, "vcode code 0 0", *decode,
-                      f"xdac vdd 0 ibias {THERM} {BIN} out dco_dac",
-                      "vmeas idac out 0",
-                      "xramp vdd 0 idac q qb vg vsw osc_ramp", "vq q 0 0", f"vqb qb 0 {vdd}",
-                      "vg vg 0 0.375", "vsw vsw 0 0.53",
-                      ".control", f"dc vcode 0 {CODES - 1} 1", "wrdata dac.txt i(vmeas)", ".endc", ".end"]) + "\n"
-    run("dac.sp", deck)
-    data = np.loadtxt(workdir / "dac.txt")
-    if data.shape[0] != CODES or np.any(np.abs(data[:, 0] - np.arange(CODES)) > 1e-6):
-        sys.exit(f"dco: DAC sweep returned {data.shape[0]} of {CODES} codes")
-    return data[:, 1]
+    # The DAC and ramp come first, in the oscillator's order, so that a mismatch sample draws the same devices.
+    # A step of the sweep is 33 nA, so the sweep converges currents to 1e-5 of their value.
+    deck = ["DCO DAC current for every code", f".include {HEADER}", f".include {NETLIST}",
+            ".option reltol=1e-5",
+            f"vdd vdd 0 {VDD}", REFERENCES, "vindex index 0 0", *sweep_decoder(),
+            f"xdac vdd 0 ibias {THERM} {BIN} out dco_dac",
+            "vmeas idac out 0",
+            "xramp vdd 0 idac q qb vg vsw osc_ramp", "vq q 0 0", f"vqb qb 0 {VDD}",
+            f"vg vg 0 {VIRTUAL_GROUND}", f"vsw vsw 0 {START_VSW}",
+            ".control", "save i(vmeas)", f"dc vindex 0 {CODES - 1} 1", "rusage all", "wrdata dac.txt i(vmeas)",
+            ".endc", ".end"]
+    run("dac", "\n".join(deck) + "\n")
+    data = np.loadtxt(WORKDIR / "dac.txt", ndmin=2)
+    if data.shape != (CODES, 2) or np.any(np.abs(data[:, 0] - np.arange(CODES)) > 1e-6):
+        fail(f"the DAC sweep returned {data.shape[0]} of {CODES} codes")
+    currents = np.empty(CODES)
+    currents[sweep_codes()] = data[:, 1]
+    return currents
 
 
-def period(code, current):
-    charge_time = 2 * CT_MAX * SWING / current + 40e-9
-    tstop = 0.3 * CT_MAX / current + 1.3 * charge_time
-    deck = f"""DCO period at code {code}
-.include {header}
-.include {netlist}
-.include {ROOT}/design/spice/oscillator.spice
-.include {ROOT}/benches/resonator_load.spice
-.option method=gear reltol=1e-4 itl1=500 itl2=500 rshunt=1e9
-vdd vdd 0 {vdd}
-{REFERENCES}
-{code_sources(code)}
-vd3 DLY[3] 0 0
-vd2 DLY[2] 0 0
-vd1 DLY[1] 0 0
-vd0 DLY[0] 0 0
-xosc vdd 0 ibias vrh vrl {THERM} {BIN} {DLY} vsw chop chopb oscillator
-xload vsw resonator_load
-cchop chop 0 100f
-cchopb chopb 0 100f
-.ic v(vsw)=0.3 v(xosc.vg)=0.375 v(xosc.xamp.o1)=0.45 v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
-.control
-save v(vsw)
-tran 0.5n {tstop:.4g}
-meas tran t_first when v(vsw)=0.53 rise=1
-meas tran t_second when v(vsw)=0.53 rise=2
-let period_ns = (t_second - t_first)*1e9
-print period_ns
-.endc
-.end
-"""
-    out = run(f"period_{code}.sp", deck)
-    match = re.search(r"^period_ns = (\S+)", out, re.M)
-    if not match:
-        sys.exit(f"dco: no period at code {code}")
-    return float(match.group(1)) * 1e-9
+def planned_period(current):
+    return PLAN_CHARGE / current + PLAN_TURNS
 
 
-currents = dac_currents()
-print(f"DAC current {currents[0] * 1e6:.3f} uA at code 0, {currents[-1] * 1e6:.3f} uA at code 1023", flush=True)
-if np.any(np.diff(currents) <= 0):
-    print("DAC current is not monotonic", flush=True)
+def transient_deck(currents):
+    """Every transient code in one ngspice run: the code source is altered and the oscillator restarts from the same state."""
+    order = sorted(TRANSIENT_CODES, key=lambda code: (code == SWING_CODE, -code))
+    first = order[0]
+    lines = ["DCO periods with VSW loaded", f".include {HEADER}", f".include {NETLIST}",
+             f".include {ROOT}/design/spice/oscillator.spice", f".include {ROOT}/benches/resonator_load.spice",
+             # Plain Newton diverges on the delay line's inverter chain and leaves NaN behind for the
+             # homotopy that follows, so the operating point goes straight to gmin stepping.
+             ".option method=gear reltol=1e-4 noopiter",
+             f"vdd vdd 0 {VDD}", REFERENCES, f"vcode code 0 {first}", *decoder(),
+             "* held delay code of the middle of the range",
+             f"vd3 DLY[3] 0 {VDD}", "vd2 DLY[2] 0 0", "vd1 DLY[1] 0 0", "vd0 DLY[0] 0 0",
+             f"xosc vdd 0 ibias vrh vrl {THERM} {BIN} {DLY} vsw chop chopb oscillator",
+             "xload vsw resonator_load",
+             "cchop chop 0 100f", "cchopb chopb 0 100f",
+             "* start at the mid-level on the rising slope, ramp sinking from VG, comparators and latch to match",
+             f".ic v(vsw)={START_VSW} v(xosc.vg)={VIRTUAL_GROUND} v(xosc.xamp.o1)=0.35",
+             ".ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0",
+             f".ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={VDD}",
+             ".control", "save v(vsw)"]
+    # Each run needs 3.14 periods. The first one is given a quarter more to cover the corners, and the others
+    # are scaled by the ratio of its measured period to the plan, which varies by about 4% over the codes.
+    lines.append("let ratio = 1.25")
+    for code in order:
+        stop = 3.4 * planned_period(currents[code])
+        if code == SWING_CODE:
+            lines.append("save v(xload.vin) v(xload.vret)")
+        lines += [f"alter vcode dc = {code}",
+                  f"let stop = {stop:.6e} * ratio",
+                  f"tran {PRINT_STEP:.3g} $&stop 0 {SPIKE_STEP if code == SWING_CODE else MAX_STEP:.3g}",
+                  "rusage all"]
+        if code == SWING_CODE:
+            lines.append(f"wrdata period_{code}.txt v(vsw) v(xload.vin,xload.vret)")
+        else:
+            lines.append(f"wrdata period_{code}.txt v(vsw)")
+        if code == first:
+            lines += [f"meas tran first_rise when v(vsw)={PERIOD_LEVEL} rise=1",
+                      f"meas tran third_rise when v(vsw)={PERIOD_LEVEL} rise=3",
+                      f"let ratio = (third_rise - first_rise) / 2 / {planned_period(currents[code]):.6e}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-periods = []
-for code in TRANSIENT_CODES:
-    periods.append(period(code, currents[code]))
-    print(f"code {code}: {currents[code] * 1e6:.3f} uA, {1e-6 / periods[-1]:.4f} MHz", flush=True)
 
-# fit T = a / I + b over the transient points
-fit_x = 1 / currents[TRANSIENT_CODES]
-a, b = np.polyfit(fit_x, np.array(periods), 1)
-residual = np.array(periods) - (a * fit_x + b)
-print(f"fit a = {a:.4g} s A, b = {b * 1e9:.3f} ns, worst residual {np.max(np.abs(residual)) * 1e12:.1f} ps", flush=True)
+def main():
+    currents = dac_currents()
+    print(f"DAC current {currents[0] * 1e6:.3f} uA at code 0, {currents[-1] * 1e6:.3f} uA at code 1023", flush=True)
+    if np.any(np.diff(currents) <= 0):
+        print("DAC current is not monotonic", flush=True)
 
-frequency = 1 / (a / currents + b)
-step_min, step_max = frequency_steps(frequency)
-# the end codes are among the transient points, so their frequencies are taken as simulated
-print(f"f_low_mhz = {1e-6 / periods[0]:.5f}")
-print(f"f_high_mhz = {1e-6 / periods[-1]:.5f}")
-print(f"step_min_khz = {step_min / 1e3:.4f}")
-print(f"step_max_khz = {step_max / 1e3:.4f}")
+    run("periods", transient_deck(currents))
+
+    periods = {}
+    for code in TRANSIENT_CODES:
+        path = WORKDIR / f"period_{code}.txt"
+        try:
+            signals = 2 if code == SWING_CODE else 1
+            time, traces = read_wrdata(path, signals)
+            rising = crossings(time, traces[0], PERIOD_LEVEL, "rise")
+            if rising.size == 0:
+                raise MeasureError(f"VSW never rises through {PERIOD_LEVEL} V")
+            settled = time > rising[0]
+            time, traces = time[settled], [trace[settled] for trace in traces]
+            mean, first, last, start, stop = settled_period(time, traces[0], PERIOD_LEVEL, SETTLE_TOLERANCE)
+        except (MeasureError, WaveformError) as error:
+            fail(f"code {code}: {error}")
+        periods[code] = mean
+        print(f"code {code}: {currents[code] * 1e6:.3f} uA, {1e-6 / mean:.5f} MHz, first and last periods "
+              f"{first * 1e9:.3f} and {last * 1e9:.3f} ns", flush=True)
+        if code == SWING_CODE:
+            try:
+                swing = swing_vpp(time, traces[0], start, stop)
+                spike, amplitude = turn_spike(time, traces[0], traces[1], start, time[-1])
+            except MeasureError as error:
+                fail(f"code {code}: {error}")
+            print(f"square across RREAD {amplitude * 1e3:.4f} mV", flush=True)
+
+    # Fit the period as a quadratic in 1 / I over the transient points. The turn delay shrinks as the slope
+    # grows, and a straight line in 1 / I left 2 ns at code 512 at typical.
+    codes = np.array(TRANSIENT_CODES)
+    measured = np.array([periods[code] for code in TRANSIENT_CODES])
+    fit = np.polyfit(1 / currents[codes], measured, 2)
+    residual = measured - np.polyval(fit, 1 / currents[codes])
+    print(f"period fit worst residual {np.max(np.abs(residual)) * 1e12:.1f} ps", flush=True)
+
+    frequency = 1 / np.polyval(fit, 1 / currents)
+    step_min, step_max = frequency_steps(frequency)
+
+    # The end codes are transient points, so their frequencies are taken as simulated.
+    print(f"f_low_mhz = {1e-6 / periods[0]:.5f}")
+    print(f"f_high_mhz = {1e-6 / periods[CODES - 1]:.5f}")
+    print(f"step_min_khz = {step_min / 1e3:.4f}")
+    print(f"step_max_khz = {step_max / 1e3:.4f}")
+    print(f"swing_vpp = {swing:.5f}")
+    print(f"turn_spike_mv = {spike * 1e3:.4f}")
+    print(f"spike_ratio = {spike / amplitude:.4f}")
+
+
+if __name__ == "__main__":
+    main()

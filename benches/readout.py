@@ -1,6 +1,5 @@
 """One readout at the peak and one 2% above it, at typical"""
 
-import math
 import sys
 
 from chain import readings
@@ -14,7 +13,7 @@ def main():
     peak, above = found["peak"], found["above"]
     print(f"peak_code = {peak.signed}")
     print(f"above_code = {above.signed}")
-    print(f"contrast_db = {20 * math.log10(abs(peak.signed) / max(abs(above.signed), 0.5)):.3f}")
+    print(f"contrast_db = {measure.contrast_db(peak.signed, above.signed, above.signed):.3f}")
 
 
 if __name__ == "__main__":

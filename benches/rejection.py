@@ -2,51 +2,72 @@
 
 import sys
 
-from conversion import (BenchError, Corner, Resonator, compile_logic, convert_all, feedthrough_amplitude, find_codes,
-                        held_parameters, progress, require_corner, window_amplitudes)
+import numpy as np
+
+from conversion import (BenchError, Corner, compile_logic, convert_all, find_codes, held_parameters, progress,
+                        read_wrdata)
 from shuri import measure
+from shuri.resonator import Coupling, Resonator
 
 SQUARE_UV = 360.0
-INPHASE_UA = 0.25
-PLATE = 15e-12
+INPHASE_UA = 0.05
 
 
-def series_to_cp(series):
+def series_to_cp(series, plate=Coupling().plate):
     """CP that, in series with both plates, gives the series capacitance."""
-    return 1 / (1 / series - 2 / PLATE)
+    return 1 / (1 / series - 2 / plate)
+
+
+def window_square(corner, stem, in_phase):
+    """The square across RREAD over the window's whole periods, in quadrature with VSW or in phase with it."""
+    time, (vsw, across, _, enable, _, _) = read_wrdata(corner.folder / stem / "conversion.txt", 6)
+    inside = enable > corner.vdd / 2
+    time, vsw, across = time[inside], vsw[inside], across[inside]
+    middle = 0.5 * (vsw.max() + vsw.min())
+    rising = measure.crossings(time, vsw, middle, "rise")
+    if rising.size < 3:
+        raise BenchError(f"{stem}: fewer than two whole periods inside the window")
+    whole = (time >= rising[0]) & (time <= rising[-1])
+    time, vsw, across = time[whole], vsw[whole], across[whole]
+    reference = vsw - middle if in_phase else np.gradient(vsw, time)
+    return abs(measure.demodulated_amplitude(time, across, reference)) * 1e6
 
 
 def main():
     corner = Corner.from_environment()
-    require_corner(corner, "rejection")
     delay_code = int(held_parameters()["dly_code"])
     compile_logic(corner)
+
+    # Find the code and the square that 1 pF gives there.
     frequency = Resonator().f0
-    code, swing = find_codes(corner, delay_code, [frequency])[frequency]
+    reference = Resonator(rm=None, cp=1e-12)
+    (code, swing), square = find_codes(corner, delay_code, [frequency], reference, square=True)[frequency]
 
     # Set CP for a 360 uV square across RREAD at this corner.
-    measured = feedthrough_amplitude(corner, code, delay_code, 1e-12) * 1e6
-    series = 1 / (1 / 1e-12 + 2 / PLATE) * SQUARE_UV / abs(measured)
+    plate = Coupling().plate
+    series = 1 / (1 / 1e-12 + 2 / plate) * SQUARE_UV / (square * 1e6)
     cp = series_to_cp(series)
-    progress(f"{corner.name}: 1 pF gives {abs(measured):.1f} uV across RREAD, so CP is {cp * 1e12:.4f} pF")
+    progress(f"{corner.name}: 1 pF gives {square * 1e6:.1f} uV across RREAD, so CP is {cp * 1e12:.4f} pF")
 
     # Convert the CP square alone, then with an in-phase square beside it.
     feedthrough = Resonator(rm=None, cp=cp)
     found = convert_all(corner, {
-        "rejection_cp": (code, delay_code, swing, feedthrough, 0.0, "rejection_cp.txt"),
-        "rejection_both": (code, delay_code, swing, feedthrough, INPHASE_UA, "rejection_both.txt"),
+        "rejection_cp": (code, delay_code, swing, feedthrough, 0.0),
+        "rejection_both": (code, delay_code, swing, feedthrough, INPHASE_UA),
     })
     alone, both = found["rejection_cp"], found["rejection_both"]
-    quadrature_uv, _ = window_amplitudes(corner.folder / "rejection_cp.txt", corner.vdd)
-    _, inphase_uv = window_amplitudes(corner.folder / "rejection_both.txt", corner.vdd)
-    quadrature_uv, inphase_uv = abs(quadrature_uv) * 1e6, abs(inphase_uv) * 1e6
-    progress(f"{corner.name}: squares of {quadrature_uv:.1f} uV in quadrature and {inphase_uv:.2f} uV in phase")
     if alone.overflow or both.overflow:
         raise BenchError("a rejection conversion overflowed, so its reading is no measure")
+    quadrature_uv = window_square(corner, "rejection_cp", in_phase=False)
+    inphase_uv = window_square(corner, "rejection_both", in_phase=True)
+    progress(f"{corner.name}: squares of {quadrature_uv:.1f} uV in quadrature and {inphase_uv:.2f} uV in phase")
 
     rejection = measure.rejection_db(alone.signed, quadrature_uv, both.signed - alone.signed, inphase_uv)
     print(f"square_uv = {quadrature_uv:.2f}")
+    print(f"inphase_uv = {inphase_uv:.3f}")
     print(f"residue_code = {alone.signed}")
+    print(f"inphase_code = {both.signed - alone.signed}")
+    print(f"drift_pct = {max(abs(alone.drift_pct), abs(both.drift_pct)):.4f}")
     print(f"rejection_db = {rejection:.3f}")
 
 

@@ -2,7 +2,7 @@ Oscillator start-up from the supply ramp
 .include ../design/spice/oscillator.spice
 .include ../design/spice/chop_trim.spice
 .include resonator_load.spice
-.option method=gear reltol=1e-4 itl1=500 itl2=500 rshunt=1e9
+.option method=gear reltol=1e-4
 
 * lowest code, longest period
 .param code=0
@@ -108,7 +108,9 @@ cchopb chopb 0 100f
 
 .control
 save v(vsw)
-tran 0.5n 6.2u
+* At a 2 ns largest step the oscillator's periods scatter by 1.5% at ff_cold, so the largest step is 1 ns.
+tran 1n 6.2u 0 1n
+rusage all
 
 * first level crossed, the other one, then the first again
 meas tran t_low when v(vsw)=0.25 fall=1 from=1u

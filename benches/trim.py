@@ -5,17 +5,20 @@ import time
 
 import numpy as np
 
-from conversion import (TRIM, BenchError, Corner, Resonator, compile_logic, convert, find_codes, progress,
+from conversion import (TRIM, BenchError, Corner, Resonator, compile_logic, convert_all, find_codes, progress,
                         read_wrdata)
 from shuri import measure
 
 CODES = range(16)
+START_CODE = 8
 
 
-def residue(corner, code, swing, delay_code):
-    """The CP-alone reading at one delay code, with its waveforms kept for the nominal delay."""
+def residues(corner, code, swing, delay_codes):
+    """The CP-alone reading at each delay code, each conversion's record kept for the nominal delay."""
     feedthrough = Resonator(rm=None)
-    return convert(corner, f"trim_{delay_code}", code, delay_code, swing, feedthrough, record=f"trim_{delay_code}.txt").signed
+    jobs = {f"trim_{delay}": (code, delay, swing, feedthrough) for delay in delay_codes}
+    found = convert_all(corner, jobs)
+    return {delay: found[f"trim_{delay}"].signed for delay in delay_codes}
 
 
 def main():
@@ -24,23 +27,23 @@ def main():
         raise BenchError(f"the trim runs at tt only, not at {corner.name}")
     compile_logic(corner)
     frequency = Resonator().f0
-    code, swing = find_codes(corner, 8, [frequency])[frequency]
+    code, swing = find_codes(corner, START_CODE, [frequency], Resonator(rm=None))[frequency]
 
-    # Bracket the null with the two ends of the delay range, then search around the line through them.
-    found = {delay: residue(corner, code, swing, delay) for delay in (CODES[0], CODES[-1])}
+    # Bracket the null with the two ends and the middle of the range, then search around the line through them.
+    found = residues(corner, code, swing, (CODES[0], START_CODE, CODES[-1]))
     first, last = found[CODES[0]], found[CODES[-1]]
     if first == last:
         raise BenchError(f"the CP residue does not move with the delay code ({first} at both ends)")
     guess = min(max(round(CODES[0] + (CODES[-1] - CODES[0]) * first / (first - last)), CODES[0]), CODES[-1])
-    for delay in (guess - 1, guess, guess + 1):
-        if delay in CODES and delay not in found:
-            found[delay] = residue(corner, code, swing, delay)
+    near = [delay for delay in (guess - 1, guess, guess + 1) if delay in CODES and delay not in found]
+    if near:
+        found.update(residues(corner, code, swing, near))
     best = min(found, key=lambda delay: abs(found[delay]))
     if (first > 0) == (last > 0):
         progress(f"the CP residue keeps its sign over the delay range, so code {best} leaves {found[best]} codes")
 
     # Measure the nominal CHOP delay that the held code gives.
-    samples, (vsw, _, chop, _) = read_wrdata(corner.folder / f"trim_{best}.txt", 4)
+    samples, (vsw, _, chop, *_) = read_wrdata(corner.folder / f"trim_{best}" / "conversion.txt", 6)
     delays, _ = measure.chop_delays(samples, vsw, chop, corner.vdd / 2)
     nominal = float(np.mean(delays))
 

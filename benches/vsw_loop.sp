@@ -115,6 +115,7 @@ cw_vg vg 0 20f
 xload vsw resonator_load
 
 .control
+save v(aout) v(vsw) i(vinj)
 alter vinj ac = 1
 ac dec 40 10k 10g
 let tv = -v(aout)/v(vsw)

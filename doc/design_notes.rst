@@ -142,3 +142,48 @@ A conversion costs about 35 CPU minutes
    tt took about 40 minutes of one core in run 1, against a budget of 3. CI therefore runs no conversion: the
    chain and rejection benches refuse to convert unless SHURI_CORNERS=all, which the make targets readout and
    corners set, and their rows stand in signoff/pending.
+
+Transient stopped in the CHOP delay line
+   With gear, a 2 ns largest step and no rshunt, the oscillator at tt stopped with "timestep too small" 65 ns
+   after the start, inside the first-cut CHOP delay line (single-bench run). The line alone, driven by the mid
+   comparator from a triangle, stopped at its first falling edge. Its 16 unit chains and transmission gates had
+   only device capacitance on their inner nodes. Every inner node of osc_comparator, osc_latch and chop_delay
+   now carries a 5 fF wire estimate (Cw_), and the line is two RC stages, so both cases run through.
+
+Oscillator stopped at a turn
+   At ss_cold and ff_cold with reltol=1e-3, the 12 us run at code 783 stopped at a turn after 1 to 11 us, each
+   time with "trouble with node ibias" (single-bench runs). Reduced cases, one change at a time: a plain 7.5 pF
+   load in place of the resonator ran through, and so did an ideal current in place of dco_dac, while a
+   separate bias diode for vsw_amp moved the failure into the DAC (node unit[62]). A 1 pF capacitor on IBIAS
+   did not help. The cause is not found. With reltol=1e-4 the 12 us runs at code 783 pass at every corner, but
+   4 of 32 shorter runs at other codes and delay codes, one of them at tt, still stopped the same way.
+
+Mid comparator too slow for the CHOP range
+   The mid comparator took 3.5 ns rising and 4.3 ns falling at 3.6 V/us (single-bench run at tt), so CHOP could
+   not come early enough to reach the null. Each stage now has three times the current and a third of the load
+   resistance, which gives about 2.1 ns into 15 fF at 110 uA a comparator.
+
+Glitch on VSW at each turn
+   At tt, VSW stepped by about 7 mV within 0.1 ns at each turn, which put +7.4 and -3.3 mV across RREAD
+   (single-bench run, 50 ps step). QB fell before Q rose, so both sink switches were off for about 0.1 ns, and
+   the sink pulled its node down and then took the charge back from VSW. The latch outputs are now
+   current-starved to about 1 ns edges, which spreads the hand-over and brings the spike to +2.7 and -1.1 mV.
+   The rest comes from the gap that remains and from the source and sink nodes, which move by about 0.2 V at
+   each turn, so the spike is still about eight times the CP square.
+
+Swing 0.674 Vpp
+   Comparator delay and the amplifier's turn made VSW overshoot both window levels (0.190 to 0.864 V at tt,
+   single-bench run). A cap_cmim across RD1 gives VSWD a phase lead that starts each turn early, and RD2 is 4%
+   longer than RD1, which lifts the low turn so that the triangle sits near VMID at tt. Note that reltol=1e-3
+   reads the swing about 15 mV low at these turns, so the swing was set with reltol=1e-4.
+
+CHOP rising and falling delays apart
+   Both RC stages of the new delay line saw the same edge, so their slower falling transitions added up and
+   CHOP fell 0.7 ns later than it rose at delay code 15 (single-bench run at tt). An inverter between the
+   stages gives each edge one rising and one falling RC transition.
+
+Code 0 above 1.3 MHz at ff_cold
+   The smaller swing and the shorter turn raised code 0 to 1.31 MHz at ff_cold (single-bench run). The
+   reference is now 21 units and I0 26.3 units, one device each (12.5 uA and 29.8 nA a code at tt). Code 0 is
+   1.265 MHz at ff_cold and code 1023 2.960 MHz at ss_hot, while the step at code 0 at ff_cold, about
+   2.97 kHz from a two-point fit, stays thin.

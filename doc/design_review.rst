@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and who worked concrete cases through it by hand: headroom,
-range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run.
-Each case below held when it was recomputed. The first table is the review of the plan before design (R1 to R13),
-the second a later review of the same plan (S1 to S3). A case that no run covers yet says so.
+The plan was read by reviewers who had no part in it and who worked concrete cases through it by calculation:
+headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest
+run. Each case below held when it was recomputed. The first table is the review of the plan before design (R1 to R13),
+the second a later review of the same plan (S1 to S3). The third holds what the review of the first cut saw in
+its runs (V1 to V10), and the fourth what the review of the plan for the work after the first cut found (W1 and
+W2). A case that no run covers yet says so.
 
 Review of the plan
 ------------------
@@ -125,3 +127,105 @@ Second review
      - The vsw_loop bench measures the VSW amplifier's loop; the loop bench takes the lowest margin of the
        integrator's CMFB and the transconductor's loop with EN high and low.
      - vsw_loop and loop benches at every corner
+
+Review of the first cut
+-----------------------
+
+These cases were seen in runs of the first cut on a clean clone, each with the command or deck that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Both conversions of `make readout` stopped with "Timestep too small ... cause unrecorded", one just
+       after time reversals of the Icarus shim and one inside the window.
+     - blocks rows
+     - Wire loads on the inner nodes of the comparators, the latches, the CHOP delay and the zero-cross
+       latch, the trapezoidal method, and xtrtol kept at ngspice's default (see the design notes). No
+       solver option hides a failed step.
+     - chain and rejection benches, which fail on any ngspice error, at every corner in CI
+   * - V2
+     - rshunt=1e9 in the conversion deck damped the bench resonator to a few percent of its current within
+       2 us, so the peak read like the CP residue and the contrast was about 0 dB.
+     - blocks rows
+     - No deck that holds the resonator uses rshunt. Each conversion prints the motional current's amplitude
+       over the window against its phasor.
+     - own row motional_amplitude of the chain bench at every corner; the peak conversion's plot in the
+       README
+   * - V3
+     - One conversion cost about 19 CPU-minutes, with the step held near 0.2 ns by the print step and by the
+       breakpoints of the 100 MHz PULSE clock.
+     - blocks CI
+     - A 2 ns largest step set on purpose, a sine bench clock, the zero-cross strobe gated from the bench
+       clock in the kit's cells instead of a bridge, a 200 ns reset, fewer DAC and CHOP delay devices.
+     - the cost of each conversion is printed by the benches; figures in the README
+   * - V4
+     - A glitch of about 10 mV at each turn of VSW put spikes of +8.4 and -4 mV across RREAD against a
+       0.35 mV square.
+     - degrades a row
+     - See the design notes on the ramp's steering switches.
+     - own row of the oscillator benches on the spike across RREAD
+   * - V5
+     - VSW swung 0.674 Vpp at tt against 0.62 Vpp.
+     - wrong drive
+     - See the design notes on the window levels.
+     - own row of the oscillator benches on the swing, at every corner
+   * - V6
+     - CI took 249 CPU-minutes with no conversion.
+     - blocks landing
+     - Cheaper oscillator benches and conversions.
+     - CI's CPU and wall time, measured on a clean clone, in the README
+   * - V7
+     - Leaf schematics are written by a generator and cannot be read as drawings.
+     - style
+     - Not fixed yet.
+     - listed in signoff/pending
+   * - V8
+     - contrast_db raised an error when both codes 2% off read 0, which is the best case.
+     - wrong result
+     - A code of 0 counts as half a code, as in rejection_db.
+     - tests/test_measure.py
+   * - V9
+     - The oscillator's period drifted from 261 to 341 ns through a conversion, because the operating point
+       saw the DAC at code 0.
+     - blocks rows
+     - The DAC's inputs hold the decoder's value through the operating point, and the code search runs in
+       the same deck as the conversion.
+     - own rows conversion_drift and rejection_drift at every corner
+   * - V10
+     - With the bench faults removed, a CP residue of about +306 codes cancelled most of the motional signal
+       of about -702 codes, so the contrast was 2.1 dB.
+     - blocks rows
+     - A CHOP delay range that reaches the null, the trim search run at tt, and the turn glitch removed.
+     - chain and rejection benches at every corner
+
+Review of the plan after the first cut
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The 100 MHz clock alone costs about 8.5 CPU-minutes a conversion at ten time points an edge, so a
+       3-minute conversion cannot be promised.
+     - wastes work
+     - The conversion aims at 3 CPU-minutes against a measured floor, and CI's 200 CPU-minutes is what binds.
+     - the floor and each conversion's cost in the README
+   * - W2
+     - The work after the conversions (the offset case, the extracted core, a layout fault, the model) adds
+       about 80 CPU-minutes to CI.
+     - blocks a row
+     - Every later change keeps CI within 200 CPU-minutes, with cases and faults on short benches.
+     - CI's CPU time in the README at each landing

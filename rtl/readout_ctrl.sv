@@ -4,7 +4,7 @@
 `default_nettype none
 
 module readout_ctrl #(
-    parameter int RESET_CLOCKS = 100,
+    parameter int RESET_CLOCKS = 20,
     parameter int SIGN_CLOCKS = 20,
     parameter int WINDOW_PERIODS = 16
 ) (

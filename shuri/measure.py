@@ -30,13 +30,14 @@ def signed_code(result, sign):
 
 
 def contrast_db(peak, below, above):
-    """Peak contrast in dB: the peak code over the larger of the two codes 2% off, so the worse side."""
+    """Peak contrast in dB: the peak code over the larger of the two codes 2% off, so the worse side.
+
+    A code off the peak of 0 counts as half a code, the counter's own resolution, as in rejection_db.
+    """
     peak, below, above = (_finite(name, value) for name, value in (("peak", peak), ("below", below), ("above", above)))
-    worst = max(abs(below), abs(above))
+    worst = max(abs(below), abs(above), 0.5)
     if peak == 0:
         raise MeasureError("the peak code is 0, so the contrast is undefined")
-    if worst == 0:
-        raise MeasureError("both codes off the peak are 0, so the contrast is unbounded")
     return 20 * math.log10(abs(peak) / worst)
 
 
@@ -173,3 +174,86 @@ def demodulated_amplitude(time, signal, reference):
         raise MeasureError("the signal has a value that is not finite")
     product = (signal - np.trapezoid(signal, time) / (time[-1] - time[0])) * np.sign(reference)
     return float(np.trapezoid(product, time) / (time[-1] - time[0]))
+
+
+def whole_periods(time, value, level):
+    """Periods between successive rising crossings of level, with the first and last of those crossings."""
+    rising = crossings(time, value, level, "rise")
+    if rising.size < 3:
+        raise MeasureError(f"{rising.size} rising crossings of {level} V; two whole periods need three")
+    return np.diff(rising), float(rising[0]), float(rising[-1])
+
+
+def settled_period(time, value, level, tolerance):
+    """Mean period over the whole periods between rising crossings of level.
+
+    The first and last periods must agree within tolerance (a fraction of the mean), which shows that the
+    oscillator had settled. Returns the mean period, the first and last periods, and the times of the first
+    and last crossings that bound them.
+    """
+    periods, start, stop = whole_periods(time, value, level)
+    mean = float(periods.mean())
+    drift = abs(periods[-1] - periods[0]) / mean
+    if drift > tolerance:
+        raise MeasureError(f"the first period ({periods[0] * 1e9:.3f} ns) and the last ({periods[-1] * 1e9:.3f} ns) "
+                           f"differ by {drift:.2e} of the mean, more than {tolerance:.1e}, so the oscillator has not settled")
+    return mean, float(periods[0]), float(periods[-1]), start, stop
+
+
+def _window(time, signals, start, stop):
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(signal, dtype=float) for signal in signals]
+    if any(array.shape != time.shape for array in arrays) or time.size < 3:
+        raise MeasureError("time and every signal must be arrays of one length, three points or more")
+    if not all(np.all(np.isfinite(array)) for array in [time, *arrays]):
+        raise MeasureError("a time or signal value is not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the record "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError("fewer than three points inside the window")
+    return time[inside], [array[inside] for array in arrays]
+
+
+def swing_vpp(time, value, start, stop):
+    """Peak-to-peak of value between start and stop, in its own unit."""
+    _, (window,) = _window(time, [value], start, stop)
+    return float(window.max() - window.min())
+
+
+def turn_spike(time, vsw, vread, start, stop):
+    """Largest excursion of vread beyond the square that the triangle vsw drives through CP, and the square's amplitude.
+
+    Between start and stop, the record is cut into half periods at vsw's peaks and troughs. The square's level in
+    each half period is the median of its middle half. Around each turn that has a whole half period on both
+    sides, from the middle of one to the middle of the next, vread may move between the two levels, and
+    anything beyond them counts as spike.
+    Returns the worst spike and the mean half step between adjacent levels, in the unit of vread.
+    """
+    time, (vsw, vread) = _window(time, [vsw, vread], start, stop)
+    if vsw.max() - vsw.min() <= 0:
+        raise MeasureError("VSW is flat in the window, so it has no turns")
+    extremes = _extremes(time, vsw)
+    if len(extremes) < 3:
+        raise MeasureError(f"VSW turns {len(extremes)} times in the window; two half periods need three turns")
+    levels = []
+    middles = []
+    for first, last in zip(extremes[:-1], extremes[1:]):
+        begin, end = time[first], time[last]
+        core = (time >= begin + 0.25 * (end - begin)) & (time <= begin + 0.75 * (end - begin))
+        if core.sum() < 2:
+            raise MeasureError("a half period has fewer than two points in its middle half")
+        levels.append(float(np.median(vread[core])))
+        middles.append(0.5 * (begin + end))
+    steps = np.abs(np.diff(levels))
+    amplitude = float(0.5 * steps.mean())
+    if amplitude <= 0:
+        raise MeasureError("the square has the same level on both slopes, so its amplitude is zero")
+    spike = 0.0
+    for index in range(len(levels) - 1):
+        low, high = sorted(levels[index:index + 2])
+        span = (time >= middles[index]) & (time <= middles[index + 1])
+        beyond = np.maximum(vread[span] - high, low - vread[span])
+        spike = max(spike, float(beyond.max()))
+    return spike, amplitude

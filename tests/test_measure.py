@@ -43,11 +43,15 @@ def test_contrast_catches_a_factor_of_two():
     assert measure.contrast_db(600, 120, 30) == pytest.approx(20 * math.log10(5))
 
 
+def test_contrast_floors_zero_codes_off_the_peak_at_half_a_code():
+    assert measure.contrast_db(600, 0, 0) == pytest.approx(20 * math.log10(1200))
+    assert measure.contrast_db(600, 0, 1) == pytest.approx(20 * math.log10(600))
+    assert measure.contrast_db(600, 1, 0) == pytest.approx(20 * math.log10(600))
+
+
 def test_contrast_rejects_zero_and_garbage():
     with pytest.raises(MeasureError):
         measure.contrast_db(0, 10, 10)
-    with pytest.raises(MeasureError):
-        measure.contrast_db(600, 0, 0)
     with pytest.raises(MeasureError):
         measure.contrast_db("six hundred", 10, 10)
     with pytest.raises(MeasureError):
@@ -203,3 +207,124 @@ def test_chop_delays_give_the_nominal_delay():
     assert period_mean == pytest.approx(PERIOD, rel=1e-4)
     assert delays.mean() == pytest.approx(1.3e-9, abs=20e-12)
     assert delays.size >= 8
+
+
+def read_square(time, amplitude=0.35e-3, period=PERIOD, offset=0.45):
+    """Square across RREAD from CP: high while the triangle rises, with 1 ns edges centred on each turn."""
+    phase = (time / period + 0.25) % 1.0
+    distance = np.minimum(np.abs(phase - 0.5), np.minimum(phase, 1 - phase)) * period
+    rising = np.where(phase < 0.5, 1.0, -1.0)
+    return offset + amplitude * rising * np.clip(distance / 0.5e-9, 0, 1)
+
+
+def spike_at(time, when, height, width=2e-9):
+    return height * np.exp(-(((time - when) / width) ** 2))
+
+
+# turns of the test triangle with a whole half period on each side in a record of three periods
+TROUGH = 1.75 * PERIOD
+PEAK = 1.25 * PERIOD
+
+
+def test_settled_period_of_a_steady_triangle():
+    time = np.arange(-0.1 * PERIOD, 4.2 * PERIOD, 50e-12)
+    mean, first, last, start, stop = measure.settled_period(time, triangle(time), 0.53, 2e-4)
+    assert mean == pytest.approx(PERIOD, rel=1e-5)
+    assert first == pytest.approx(last, rel=1e-5)
+    assert start == pytest.approx(0.0, abs=1e-11)
+    assert stop == pytest.approx(4 * PERIOD, rel=1e-4)
+
+
+def test_settled_period_sees_a_drifting_oscillator():
+    time = np.arange(0, 4.2 * PERIOD, 50e-12)
+    # period grows by 1% over the record
+    stretched = time * (1 - 0.005 * time / time[-1])
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settled_period(time, triangle(stretched), 0.53, 2e-4)
+
+
+def test_settled_period_needs_two_whole_periods():
+    time = np.arange(0, 1.5 * PERIOD, 50e-12)
+    with pytest.raises(MeasureError, match="three"):
+        measure.settled_period(time, triangle(time), 0.53, 2e-4)
+
+
+def test_swing_of_a_triangle():
+    time = np.arange(0, 3 * PERIOD, 50e-12)
+    assert measure.swing_vpp(time, triangle(time), 0, 2 * PERIOD) == pytest.approx(0.62, abs=1e-4)
+    assert measure.swing_vpp(time, triangle(time, 0.30, 0.60), 0, 2 * PERIOD) == pytest.approx(0.30, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.01), (0.01, 0.02)])
+def test_swing_takes_the_largest_overshoot_in_both_orders(first, second):
+    time = np.arange(0, 3 * PERIOD, 50e-12)
+    vsw = triangle(time) + spike_at(time, PEAK, first) + spike_at(time, PEAK - PERIOD, second)
+    assert measure.swing_vpp(time, vsw, 0, 2.9 * PERIOD) == pytest.approx(0.64, abs=2e-4)
+
+
+def test_swing_rejects_bad_input():
+    time = np.arange(0, 3 * PERIOD, 50e-12)
+    with pytest.raises(MeasureError, match="window"):
+        measure.swing_vpp(time, triangle(time), 0, 4 * PERIOD)
+    with pytest.raises(MeasureError, match="one length"):
+        measure.swing_vpp(time, triangle(time)[:-1], 0, PERIOD)
+    vsw = triangle(time)
+    vsw[100] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.swing_vpp(time, vsw, 0, PERIOD)
+
+
+def test_clean_square_has_no_spike():
+    time = np.arange(0, 3 * PERIOD, 20e-12)
+    spike, amplitude = measure.turn_spike(time, triangle(time), read_square(time), 0, time[-1])
+    assert amplitude == pytest.approx(0.35e-3, rel=1e-3)
+    assert spike == pytest.approx(0.0, abs=1e-6)
+
+
+def test_spike_beyond_the_new_level():
+    # at a trough the square steps up, and the spike overshoots the high level
+    time = np.arange(0, 3 * PERIOD, 20e-12)
+    vread = read_square(time) + spike_at(time, TROUGH + 3e-9, 8.4e-3)
+    spike, amplitude = measure.turn_spike(time, triangle(time), vread, 0, time[-1])
+    assert spike == pytest.approx(8.4e-3, rel=0.01)
+    assert spike / amplitude == pytest.approx(24.0, rel=0.01)
+
+
+def test_spike_below_the_low_level_counts_with_its_sign():
+    time = np.arange(0, 3 * PERIOD, 20e-12)
+    vread = read_square(time) + spike_at(time, PEAK + 3e-9, -2e-3)
+    spike, _ = measure.turn_spike(time, triangle(time), vread, 0, time[-1])
+    assert spike == pytest.approx(2e-3, rel=0.01)
+
+
+def test_dip_inside_the_square_is_no_spike():
+    # a dip of 0.5 mV from the high level stays above the low level
+    time = np.arange(0, 3 * PERIOD, 20e-12)
+    vread = read_square(time) + spike_at(time, TROUGH + 20e-9, -0.5e-3)
+    spike, _ = measure.turn_spike(time, triangle(time), vread, 0, time[-1])
+    assert spike == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, 6e-3), (6e-3, 3e-3)])
+def test_spike_takes_the_worst_turn_in_both_orders(first, second):
+    time = np.arange(0, 3 * PERIOD, 20e-12)
+    vread = read_square(time) + spike_at(time, TROUGH + 3e-9, first) + spike_at(time, PEAK + 3e-9, -second)
+    spike, _ = measure.turn_spike(time, triangle(time), vread, 0, time[-1])
+    assert spike == pytest.approx(6e-3, rel=0.01)
+
+
+def test_spike_rejects_bad_input():
+    time = np.arange(0, 3 * PERIOD, 20e-12)
+    vsw = triangle(time)
+    with pytest.raises(MeasureError, match="flat"):
+        measure.turn_spike(time, np.full_like(time, 0.53), read_square(time), 0, time[-1])
+    with pytest.raises(MeasureError, match="one length"):
+        measure.turn_spike(time, vsw, read_square(time)[:-5], 0, time[-1])
+    with pytest.raises(MeasureError, match="turns"):
+        measure.turn_spike(time, vsw, read_square(time), 0, 0.4 * PERIOD)
+    with pytest.raises(MeasureError, match="amplitude is zero"):
+        measure.turn_spike(time, vsw, np.full_like(time, 0.45), 0, time[-1])
+    garbled = read_square(time)
+    garbled[10] = np.inf
+    with pytest.raises(MeasureError, match="finite"):
+        measure.turn_spike(time, vsw, garbled, 0, time[-1])

@@ -22,6 +22,7 @@ SYMBOLS = {
     "rsil": ("sg13g2_pr/rsil.sym", TWO_TERMINAL),
     "rhigh": ("sg13g2_pr/rhigh.sym", TWO_TERMINAL),
     "cap_cmim": ("sg13g2_pr/cap_cmim.sym", {"c0": (0, -30), "c1": (0, 30)}),
+    "capa": ("capa.sym", TWO_TERMINAL),
 }
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
@@ -57,6 +58,10 @@ def cap_cmim(name, c0, c1, w, l, reason=""):
     return _device("cap_cmim", name, {"w": w, "l": l}, {"c0": c0, "c1": c1}, reason)
 
 
+def wire_cap(name, p, m, value, reason=""):
+    return _device("capa", name, {"value": value}, {"P": p, "M": m}, reason)
+
+
 def _device(kind, name, params, nets, reason):
     return {"kind": kind, "name": name, "params": params, "nets": nets, "reason": reason}
 
@@ -67,6 +72,8 @@ def attributes(device):
         return f"name={name} l={params['l']} w={params['w']} ng={params['ng']} m=1 model={kind} spiceprefix=X"
     if kind == "cap_cmim":
         return f"name={name} model=cap_cmim w={params['w']} l={params['l']} m=1 spiceprefix=X"
+    if kind == "capa":
+        return f"name={name} value={params['value']} m=1"
     return f"name={name} w={params['w']} l={params['l']} model={kind} body=VSS spiceprefix=X b=0 m=1"
 
 

@@ -1,6 +1,6 @@
 # CHOP delay line
 
-from tools.leaf_schematic import nmos, pmos
+from tools.leaf_schematic import nmos, pmos, rppd, cap_cmim, wire_cap
 
 PORTS = [
     ("VDD", "inout"),
@@ -12,129 +12,79 @@ PORTS = [
 ]
 
 NOTES = [
-    "CHOP delay, 0 to 2.2 ns in 16 steps of DLY[3:0]\n"
-    "binary sections, each a bypass or a chain of unit delays\n"
+    "CHOP delay, two equal rppd and cap_cmim stages, DLY[3:0] adds binary-weighted capacitors to both\n"
+    "0.2 ns a code at typical, CHOP about 3.8 to 6.8 ns after the mid crossing of VSW\n"
+    "the stages see opposite edges, so rising and falling delays match\n"
     "CHOP and CHOPB drive 100 fF each",
 ]
 
+def stage(index, source, node, out):
+    # driver, resistor and receiver of one RC stage
+    first = index == 1
+    devices = [
+        pmos(f"MPD{index}", f"d{index}", source, "VDD", "VDD", w="4u", l="0.13u",
+             reason="driver, a few hundred ohm against the 1.3 k" if first else ""),
+        nmos(f"MND{index}", f"d{index}", source, "VSS", "VSS", w="2u", l="0.13u"),
+        rppd(f"RD{index}", f"d{index}", node, w="2e-6", l="10e-6",
+             reason="1.3 k, same rppd and width as the amplifier load" if first else ""),
+        pmos(f"MPR{index}", out, node, "VDD", "VDD", w="1u", l="0.13u",
+             reason="receiver, threshold near VDD / 2" if first else ""),
+        nmos(f"MNR{index}", out, node, "VSS", "VSS", w="0.5u", l="0.13u"),
+    ]
+
+    # binary capacitor bank
+    for bit in range(4):
+        scale = 2 ** bit
+        top = f"c{index}_{bit}"
+        side = f"{7 * scale ** 0.5:.2f}e-6"
+        devices += [
+            nmos(f"MNS{index}_{bit}", node, f"DLY[{bit}]", top, "VSS", w=f"{0.5 * scale:g}u", l="0.13u",
+                 reason="switch scaled with its capacitor" if first and bit == 0 else ""),
+            pmos(f"MPS{index}_{bit}", node, f"dlyb{bit}", top, "VDD", w=f"{1 * scale:g}u", l="0.13u"),
+            nmos(f"MNP{index}_{bit}", top, f"dlyb{bit}", "VSS", "VSS", w="0.3u", l="0.13u",
+                 reason="parks the unused capacitor at VSS" if first and bit == 0 else ""),
+            cap_cmim(f"C{index}_{bit}", top, "VSS", w=side, l=side,
+                     reason=f"{scale} x 73 fF" if first else ""),
+        ]
+    devices.append(wire_cap(f"Cw_d{index}", f"d{index}", "VSS", "5f", reason="wire estimate" if first else ""))
+    devices.append(wire_cap(f"Cw_{node}", node, "VSS", "5f"))
+    devices.append(wire_cap(f"Cw_{out}", out, "VSS", "5f"))
+    return devices
+
+
 DEVICES = [
-    # bit 0 section
-    pmos("MPD0", "dly_b0", "DLY[0]", "VDD", "VDD", w="0.6u", l="0.13u", reason="select complement"),
-    nmos("MND0", "dly_b0", "DLY[0]", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPU0_0a", "u0_0", "IN", "VDD", "VDD", w="0.6u", l="0.3u", reason="unit delay, 2 stages"),
-    nmos("MNU0_0a", "u0_0", "IN", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU0_0b", "v0_0", "u0_0", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU0_0b", "v0_0", "u0_0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    nmos("MTA0", "IN", "dly_b0", "mux0", "VSS", w="0.5u", l="0.13u", reason="bypass gate"),
-    pmos("MTAP0", "IN", "DLY[0]", "mux0", "VDD", w="1u", l="0.13u"),
-    nmos("MTB0", "v0_0", "DLY[0]", "mux0", "VSS", w="0.5u", l="0.13u"),
-    pmos("MTBP0", "v0_0", "dly_b0", "mux0", "VDD", w="1u", l="0.13u"),
-    pmos("MPR0a", "rb0", "mux0", "VDD", "VDD", w="0.6u", l="0.13u", reason="restores the edge"),
-    nmos("MNR0a", "rb0", "mux0", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPR0b", "sec0", "rb0", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNR0b", "sec0", "rb0", "VSS", "VSS", w="0.3u", l="0.13u"),
+    # select complements
+    pmos("MPB0", "dlyb0", "DLY[0]", "VDD", "VDD", w="0.6u", l="0.13u", reason="select complement"),
+    nmos("MNB0", "dlyb0", "DLY[0]", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPB1", "dlyb1", "DLY[1]", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNB1", "dlyb1", "DLY[1]", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPB2", "dlyb2", "DLY[2]", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNB2", "dlyb2", "DLY[2]", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPB3", "dlyb3", "DLY[3]", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNB3", "dlyb3", "DLY[3]", "VSS", "VSS", w="0.3u", l="0.13u"),
 
-    # bit 1 section
-    pmos("MPD1", "dly_b1", "DLY[1]", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MND1", "dly_b1", "DLY[1]", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPU1_0a", "u1_0", "sec0", "VDD", "VDD", w="0.6u", l="0.3u", reason="unit delay, 2 stages"),
-    nmos("MNU1_0a", "u1_0", "sec0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU1_0b", "v1_0", "u1_0", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU1_0b", "v1_0", "u1_0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU1_1a", "u1_1", "v1_0", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU1_1a", "u1_1", "v1_0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU1_1b", "v1_1", "u1_1", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU1_1b", "v1_1", "u1_1", "VSS", "VSS", w="0.3u", l="0.3u"),
-    nmos("MTA1", "sec0", "dly_b1", "mux1", "VSS", w="0.5u", l="0.13u"),
-    pmos("MTAP1", "sec0", "DLY[1]", "mux1", "VDD", w="1u", l="0.13u"),
-    nmos("MTB1", "v1_1", "DLY[1]", "mux1", "VSS", w="0.5u", l="0.13u"),
-    pmos("MTBP1", "v1_1", "dly_b1", "mux1", "VDD", w="1u", l="0.13u"),
-    pmos("MPR1a", "rb1", "mux1", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNR1a", "rb1", "mux1", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPR1b", "sec1", "rb1", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNR1b", "sec1", "rb1", "VSS", "VSS", w="0.3u", l="0.13u"),
-
-    # bit 2 section
-    pmos("MPD2", "dly_b2", "DLY[2]", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MND2", "dly_b2", "DLY[2]", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPU2_0a", "u2_0", "sec1", "VDD", "VDD", w="0.6u", l="0.3u", reason="unit delay, 2 stages"),
-    nmos("MNU2_0a", "u2_0", "sec1", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU2_0b", "v2_0", "u2_0", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU2_0b", "v2_0", "u2_0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU2_1a", "u2_1", "v2_0", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU2_1a", "u2_1", "v2_0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU2_1b", "v2_1", "u2_1", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU2_1b", "v2_1", "u2_1", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU2_2a", "u2_2", "v2_1", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU2_2a", "u2_2", "v2_1", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU2_2b", "v2_2", "u2_2", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU2_2b", "v2_2", "u2_2", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU2_3a", "u2_3", "v2_2", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU2_3a", "u2_3", "v2_2", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU2_3b", "v2_3", "u2_3", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU2_3b", "v2_3", "u2_3", "VSS", "VSS", w="0.3u", l="0.3u"),
-    nmos("MTA2", "sec1", "dly_b2", "mux2", "VSS", w="0.5u", l="0.13u"),
-    pmos("MTAP2", "sec1", "DLY[2]", "mux2", "VDD", w="1u", l="0.13u"),
-    nmos("MTB2", "v2_3", "DLY[2]", "mux2", "VSS", w="0.5u", l="0.13u"),
-    pmos("MTBP2", "v2_3", "dly_b2", "mux2", "VDD", w="1u", l="0.13u"),
-    pmos("MPR2a", "rb2", "mux2", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNR2a", "rb2", "mux2", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPR2b", "sec2", "rb2", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNR2b", "sec2", "rb2", "VSS", "VSS", w="0.3u", l="0.13u"),
-
-    # bit 3 section
-    pmos("MPD3", "dly_b3", "DLY[3]", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MND3", "dly_b3", "DLY[3]", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPU3_0a", "u3_0", "sec2", "VDD", "VDD", w="0.6u", l="0.3u", reason="unit delay, 2 stages"),
-    nmos("MNU3_0a", "u3_0", "sec2", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_0b", "v3_0", "u3_0", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_0b", "v3_0", "u3_0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_1a", "u3_1", "v3_0", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_1a", "u3_1", "v3_0", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_1b", "v3_1", "u3_1", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_1b", "v3_1", "u3_1", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_2a", "u3_2", "v3_1", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_2a", "u3_2", "v3_1", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_2b", "v3_2", "u3_2", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_2b", "v3_2", "u3_2", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_3a", "u3_3", "v3_2", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_3a", "u3_3", "v3_2", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_3b", "v3_3", "u3_3", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_3b", "v3_3", "u3_3", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_4a", "u3_4", "v3_3", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_4a", "u3_4", "v3_3", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_4b", "v3_4", "u3_4", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_4b", "v3_4", "u3_4", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_5a", "u3_5", "v3_4", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_5a", "u3_5", "v3_4", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_5b", "v3_5", "u3_5", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_5b", "v3_5", "u3_5", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_6a", "u3_6", "v3_5", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_6a", "u3_6", "v3_5", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_6b", "v3_6", "u3_6", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_6b", "v3_6", "u3_6", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_7a", "u3_7", "v3_6", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_7a", "u3_7", "v3_6", "VSS", "VSS", w="0.3u", l="0.3u"),
-    pmos("MPU3_7b", "v3_7", "u3_7", "VDD", "VDD", w="0.6u", l="0.3u"),
-    nmos("MNU3_7b", "v3_7", "u3_7", "VSS", "VSS", w="0.3u", l="0.3u"),
-    nmos("MTA3", "sec2", "dly_b3", "mux3", "VSS", w="0.5u", l="0.13u"),
-    pmos("MTAP3", "sec2", "DLY[3]", "mux3", "VDD", w="1u", l="0.13u"),
-    nmos("MTB3", "v3_7", "DLY[3]", "mux3", "VSS", w="0.5u", l="0.13u"),
-    pmos("MTBP3", "v3_7", "dly_b3", "mux3", "VDD", w="1u", l="0.13u"),
-    pmos("MPR3a", "rb3", "mux3", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNR3a", "rb3", "mux3", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPR3b", "sec3", "rb3", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNR3b", "sec3", "rb3", "VSS", "VSS", w="0.3u", l="0.13u"),
+    # two RC stages of opposite polarity
+    *stage(1, "IN", "r1", "s1"),
+    pmos("MPX", "x1", "s1", "VDD", "VDD", w="1u", l="0.13u",
+         reason="inverts, so the second stage sees\nthe other edge of the first"),
+    nmos("MNX", "x1", "s1", "VSS", "VSS", w="0.5u", l="0.13u"),
+    wire_cap("Cw_x1", "x1", "VSS", "5f"),
+    *stage(2, "x1", "r2", "s2"),
 
     # output buffers
-    pmos("MPO1", "ob", "sec3", "VDD", "VDD", w="1u", l="0.13u", reason="output buffers, 100 fF each"),
-    nmos("MNO1", "ob", "sec3", "VSS", "VSS", w="0.5u", l="0.13u"),
-    pmos("MPO2", "CHOP", "ob", "VDD", "VDD", w="4u", l="0.13u"),
-    nmos("MNO2", "CHOP", "ob", "VSS", "VSS", w="2u", l="0.13u"),
-    pmos("MPO3", "oc1", "sec3", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNO3", "oc1", "sec3", "VSS", "VSS", w="0.3u", l="0.13u"),
+    pmos("MPO1", "ob", "s2", "VDD", "VDD", w="1u", l="0.13u", reason="output buffers, 100 fF each"),
+    nmos("MNO1", "ob", "s2", "VSS", "VSS", w="0.5u", l="0.13u"),
+    pmos("MPO2", "CHOPB", "ob", "VDD", "VDD", w="4u", l="0.13u"),
+    nmos("MNO2", "CHOPB", "ob", "VSS", "VSS", w="2u", l="0.13u"),
+    pmos("MPO3", "oc1", "s2", "VDD", "VDD", w="0.6u", l="0.13u"),
+    nmos("MNO3", "oc1", "s2", "VSS", "VSS", w="0.3u", l="0.13u"),
     pmos("MPO4", "oc2", "oc1", "VDD", "VDD", w="1u", l="0.13u"),
     nmos("MNO4", "oc2", "oc1", "VSS", "VSS", w="0.5u", l="0.13u"),
-    pmos("MPO5", "CHOPB", "oc2", "VDD", "VDD", w="4u", l="0.13u"),
-    nmos("MNO5", "CHOPB", "oc2", "VSS", "VSS", w="2u", l="0.13u"),
+    pmos("MPO5", "CHOP", "oc2", "VDD", "VDD", w="4u", l="0.13u"),
+    nmos("MNO5", "CHOP", "oc2", "VSS", "VSS", w="2u", l="0.13u"),
+
+    # wire loads
+    wire_cap("Cw_ob", "ob", "VSS", "5f", reason="wire estimate"),
+    wire_cap("Cw_oc1", "oc1", "VSS", "5f"),
+    wire_cap("Cw_oc2", "oc2", "VSS", "5f"),
 ]

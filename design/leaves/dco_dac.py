@@ -14,8 +14,8 @@ PORTS = [
 NOTES = [
     "DCO current DAC, 6 unary + 4 binary bits\n"
     "VDD 1.08 to 1.32 V, IBIAS 10 uA out of the pin\n"
-    "OUT sinks I0 + CODE x I_LSB, 13.1 uA + CODE x 32.9 nA at typical\n"
-    "I_LSB = 10 uA / (16 x 19)\n"
+    "OUT sinks I0 + CODE x I_LSB, 12.5 uA + CODE x 29.8 nA at typical\n"
+    "I_LSB = 10 uA / 336, I0 = 421 I_LSB\n"
     "OUT must sit at 0.35 V or more",
 ]
 
@@ -29,15 +29,18 @@ DEVICES = [
     pmos("MSP", "start", "IBIAS", "VDD", "VDD", w="0.4u", l="2u", reason="1 uA pull-up"),
 
     # reference and unary cells
-    nmos("MR[18:0]", "ref", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16, reason="reference, one unit each"),
+    nmos("MR", "ref", "ref", "VSS", "VSS", w="67.2u", l="80u", ng=336,
+         reason="reference, 21 units in one device\nsets the unit to 0.476 uA"),
     nmos("MU[62:0]", "unit[62:0]", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16,
          reason="unit 16 LSB, sigma(I)/I 0.2%"),
     nmos("MS[62:0]", "OUT", "THERM[62:0]", "unit[62:0]", "VSS", w="0.5u", l="0.13u",
          reason="switch, few mV drop"),
 
     # offset current cells
-    nmos("MZ[24:0]", "zero[24:0]", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16, reason="I0 units"),
-    nmos("MSZ[24:0]", "OUT", "VDD", "zero[24:0]", "VSS", w="0.5u", l="0.13u", reason="always on, like MS"),
+    nmos("MZ", "zero", "ref", "VSS", "VSS", w="84.2u", l="80u", ng=421,
+         reason="I0, 26.3 units in one device\nsets code 0 to 1.27 MHz at ff_cold"),
+    nmos("MSZ", "OUT", "VDD", "zero", "VSS", w="13.2u", l="0.13u",
+         reason="always on, as wide as 26.3 unit switches\nso I0 sees the units' drain voltage"),
 
     # binary cells
     nmos("MB3", "lsb3", "ref", "VSS", "VSS", w="1.6u", l="80u", ng=8, reason="8 fingers of a unit"),
@@ -46,6 +49,6 @@ DEVICES = [
     nmos("MSB2", "OUT", "BIN[2]", "lsb2", "VSS", w="0.5u", l="0.13u"),
     nmos("MB1", "lsb1", "ref", "VSS", "VSS", w="0.4u", l="80u", ng=2, reason="2 fingers of a unit"),
     nmos("MSB1", "OUT", "BIN[1]", "lsb1", "VSS", w="0.5u", l="0.13u"),
-    nmos("MB0", "lsb0", "ref", "VSS", "VSS", w="0.2u", l="80u", reason="1 fingers of a unit"),
+    nmos("MB0", "lsb0", "ref", "VSS", "VSS", w="0.2u", l="80u", reason="1 finger of a unit"),
     nmos("MSB0", "OUT", "BIN[0]", "lsb0", "VSS", w="0.5u", l="0.13u"),
 ]

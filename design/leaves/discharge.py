@@ -1,6 +1,6 @@
 # Discharge
 
-from tools.leaf_schematic import nmos, pmos, rhigh
+from tools.leaf_schematic import nmos, pmos, rhigh, wire_cap
 
 PORTS = [
     ("VDD", "inout"),
@@ -19,25 +19,25 @@ PORTS = [
 NOTES = [
     "Discharge",
     "VDD 1.08 to 1.32 V, about 25 uA at typical, IBIAS 10 uA out of the pin\n"
-    "I_DIS = IBIAS / 330 (30 nA) into IOP and out of ION with DIS and POL high, reversed with POL low,\n"
+    "I_DIS = IBIAS / 300 (33 nA) into IOP and out of ION with DIS and POL high, reversed with POL low,\n"
     "parked on ndump with DIS low. IOP and ION at 0.35 V (virtual ground of the integrator)\n"
     "ZC: preamplifier (gain 9, VOP and VON from 0.4 to 0.8 V) and a latch strobed on CLK rising, high when VOP > VON",
 ]
 
 DEVICES = [
     # discharge current reference
-    pmos("MPBIAS[9:0]", "IBIAS", "IBIAS", "VDD", "VDD", w="2u", l="2u",
-         reason="ten 1 uA units, pin above 0.45 V"),
+    pmos("MPBIAS", "IBIAS", "IBIAS", "VDD", "VDD", w="20u", l="2u", ng=10,
+         reason="ten 1 uA fingers of MPSTEP's size\npin above 0.45 V"),
     pmos("MPSTEP", "ncascode", "IBIAS", "VDD", "VDD", w="2u", l="2u", reason="one unit, 1 uA"),
     rhigh("RCASCODE", "ncascode", "nstep", w="0.5u", l="85u",
           reason="0.27 V at 1 uA, holds the\nMNCOPY drain near 0.3 V"),
-    nmos("MNSTEP[32:0]", "nstep", "nstep", "VSS", "VSS", w="0.6u", l="32u",
-         reason="33 units of 30 nA\nmoderate inversion, L for matching"),
+    nmos("MNSTEP", "nstep", "nstep", "VSS", "VSS", w="18u", l="32u", ng=30,
+         reason="30 fingers of 33 nA, each the size of MNSINK\nsets the peak near code 600\nmoderate inversion, L for matching"),
     nmos("MNSINK", "nsink", "nstep", "VSS", "VSS", w="0.6u", l="32u", reason="I_DIS sink, one unit"),
     nmos("MNCOPY", "ncopy_low", "nstep", "VSS", "VSS", w="0.6u", l="32u", reason="I_DIS for the source side"),
     nmos("MNCOPYC", "ncopy", "ncascode", "ncopy_low", "VSS", w="0.3u", l="4u",
          reason="holds MNCOPY at the VDS of MNSINK"),
-    pmos("MPCOPY", "ncopy", "ncopy", "VDD", "VDD", w="0.6u", l="32u", reason="30 nA diode"),
+    pmos("MPCOPY", "ncopy", "ncopy", "VDD", "VDD", w="0.6u", l="32u", reason="I_DIS diode"),
     pmos("MPSOURCE", "nsource", "ncopy", "VDD", "VDD", w="0.6u", l="32u",
          reason="I_DIS source, 1:1 with MPCOPY"),
 
@@ -121,4 +121,21 @@ DEVICES = [
     nmos("MNZC", "ZC", "do_q_b", "VSS", "VSS", w="0.3u", l="0.13u"),
     pmos("MPDUMMY", "do_dummy", "do_q", "VDD", "VDD", w="0.6u", l="0.13u", reason="balances the latch load"),
     nmos("MNDUMMY", "do_dummy", "do_q", "VSS", "VSS", w="0.3u", l="0.13u"),
+
+    # wire loads
+    wire_cap("Cw_pre_p", "pre_p", "VSS", "5f", reason="wire estimate, 5 fF a node"),
+    wire_cap("Cw_pre_n", "pre_n", "VSS", "5f"),
+    wire_cap("Cw_ncommon", "ncommon", "VSS", "5f"),
+    wire_cap("Cw_sa_tail", "sa_tail", "VSS", "5f"),
+    wire_cap("Cw_sa_x", "sa_x", "VSS", "5f"),
+    wire_cap("Cw_sa_y", "sa_y", "VSS", "5f"),
+    wire_cap("Cw_do_set_b", "do_set_b", "VSS", "5f"),
+    wire_cap("Cw_do_reset_b", "do_reset_b", "VSS", "5f"),
+    wire_cap("Cw_do_set", "do_set", "VSS", "5f"),
+    wire_cap("Cw_do_reset", "do_reset", "VSS", "5f"),
+    wire_cap("Cw_do_q", "do_q", "VSS", "5f"),
+    wire_cap("Cw_do_q_b", "do_q_b", "VSS", "5f"),
+    wire_cap("Cw_do_q_mid", "do_q_mid", "VSS", "5f"),
+    wire_cap("Cw_do_q_b_mid", "do_q_b_mid", "VSS", "5f"),
+    wire_cap("Cw_do_dummy", "do_dummy", "VSS", "5f"),
 ]

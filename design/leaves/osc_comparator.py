@@ -1,6 +1,6 @@
 # Oscillator comparator
 
-from tools.leaf_schematic import nmos, pmos, rppd
+from tools.leaf_schematic import nmos, pmos, rppd, wire_cap
 
 PORTS = [
     ("VDD", "inout"),
@@ -13,27 +13,27 @@ PORTS = [
 
 NOTES = [
     "Continuous comparator, two resistor-loaded NMOS stages and a mirror stage\n"
-    "VDD 1.08 to 1.32 V, about 36 uA, input 0.35 to 1.0 V at 1.08 V and -40 C\n"
-    "gain about 60 before the mirror stage, OUT high when INP > INM",
+    "VDD 1.08 to 1.32 V, about 110 uA, input 0.35 to 1.0 V at 1.08 V and -40 C\n"
+    "about 2.1 ns at 3.6 V/us into 15 fF, OUT high when INP > INM",
 ]
 
 DEVICES = [
     # first stage
-    nmos("MN0", "t1", "VBN", "VSS", "VSS", w="3.2u", l="2u", reason="tail 16 uA"),
+    nmos("MN0", "t1", "VBN", "VSS", "VSS", w="9.6u", l="2u", reason="tail 48 uA, about 2 ns at the ramp slope"),
     nmos("MN1", "a1", "INP", "t1", "VSS", w="16u", l="1u", reason="pair offset about 1.4 mV"),
     nmos("MN2", "a2", "INM", "t1", "VSS", w="16u", l="1u"),
-    rppd("R1", "VDD", "a1", w="0.5e-6", l="48e-6", reason="0.2 V drop, gain 6"),
-    rppd("R2", "VDD", "a2", w="0.5e-6", l="48e-6"),
+    rppd("R1", "VDD", "a1", w="0.5e-6", l="16e-6", reason="8.3 k, 0.2 V drop"),
+    rppd("R2", "VDD", "a2", w="0.5e-6", l="16e-6"),
 
     # second stage
-    nmos("MN3", "t2", "VBN", "VSS", "VSS", w="2u", l="2u", reason="tail 10 uA"),
+    nmos("MN3", "t2", "VBN", "VSS", "VSS", w="6u", l="2u", reason="tail 30 uA"),
     nmos("MN4", "b1", "a2", "t2", "VSS", w="4u", l="0.5u", reason="second stage"),
     nmos("MN5", "b2", "a1", "t2", "VSS", w="4u", l="0.5u"),
-    rppd("R3", "VDD", "b1", w="0.5e-6", l="135e-6", reason="0.35 V drop, gain 10"),
-    rppd("R4", "VDD", "b2", w="0.5e-6", l="135e-6"),
+    rppd("R3", "VDD", "b1", w="0.5e-6", l="45e-6", reason="23 k, 0.35 V drop"),
+    rppd("R4", "VDD", "b2", w="0.5e-6", l="45e-6"),
 
     # mirror stage
-    nmos("MN6", "t3", "VBN", "VSS", "VSS", w="2u", l="2u", reason="tail 10 uA"),
+    nmos("MN6", "t3", "VBN", "VSS", "VSS", w="6u", l="2u", reason="tail 30 uA"),
     nmos("MN7", "cm", "b2", "t3", "VSS", w="2u", l="0.5u", reason="to single ended"),
     nmos("MN8", "x", "b1", "t3", "VSS", w="2u", l="0.5u"),
     pmos("MP1", "cm", "cm", "VDD", "VDD", w="2u", l="0.5u", reason="mirror"),
@@ -44,4 +44,16 @@ DEVICES = [
     nmos("MNI1", "y", "x", "VSS", "VSS", w="0.3u", l="0.13u"),
     pmos("MPI2", "OUT", "y", "VDD", "VDD", w="1u", l="0.13u", reason="drives the latch"),
     nmos("MNI2", "OUT", "y", "VSS", "VSS", w="0.5u", l="0.13u"),
+
+    # wire loads
+    wire_cap("Cw_t1", "t1", "VSS", "5f", reason="wire estimate, 5 fF a node"),
+    wire_cap("Cw_a1", "a1", "VSS", "5f"),
+    wire_cap("Cw_a2", "a2", "VSS", "5f"),
+    wire_cap("Cw_t2", "t2", "VSS", "5f"),
+    wire_cap("Cw_b1", "b1", "VSS", "5f"),
+    wire_cap("Cw_b2", "b2", "VSS", "5f"),
+    wire_cap("Cw_t3", "t3", "VSS", "5f"),
+    wire_cap("Cw_cm", "cm", "VSS", "5f"),
+    wire_cap("Cw_x", "x", "VSS", "5f"),
+    wire_cap("Cw_y", "y", "VSS", "5f"),
 ]

@@ -20,7 +20,7 @@ NOTES = [
     "VSW integrator amplifier, C_T 10 pF from VSW to VG\n"
     "OUT and VSW are joined one level up, so that a bench can break the loop\n"
     "VDD 1.08 to 1.32 V, about 80 uA\n"
-    "VG common mode VRL + (VRH - VRL) / 4, VSW 0.18 to 0.87 V\n"
+    "VG common mode VRL + (VRH - VRL) / 4, VSW 0.21 to 0.85 V\n"
     "loop 70 MHz and 52 degrees at typical with the plate load",
 ]
 
@@ -54,6 +54,9 @@ DEVICES = [
     nmos("MNN", "VBN", "VBN", "VSS", "VSS", w="2u", l="2u", reason="NMOS bias diode"),
 
     # window tap
-    rppd("RD1", "VSW", "VSWD", w="0.5e-6", l="60e-6", reason="VSWD halfway between VSW and VRH"),
-    rppd("RD2", "VRH", "VSWD", w="0.5e-6", l="60e-6", reason="same lag into both window comparators"),
+    rppd("RD1", "VSW", "VSWD", w="0.5e-6", l="60e-6", reason="VSWD about halfway between VSW and VRH"),
+    rppd("RD2", "VRH", "VSWD", w="0.5e-6", l="62.6e-6",
+         reason="4% longer than RD1, lifts the low turn\nso the triangle sits near VMID"),
+    cap_cmim("CLEAD", "VSW", "VSWD", w="16e-6", l="16e-6",
+             reason="phase lead on VSWD, the turns start early\nby about the comparator and latch delay"),
 ]

@@ -40,4 +40,6 @@ Cw_vg vg VSS 20f
 Cw_q q VSS 10f
 Cw_qb qb VSS 10f
 Cw_mid mid VSS 10f
+Cw_set set VSS 10f
+Cw_reset reset VSS 10f
 .ends
