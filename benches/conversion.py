@@ -24,7 +24,8 @@ SPICE = ROOT / "design" / "spice"
 TRIM = SPICE / "chop_trim.spice"
 LOGIC_SOURCES = [ROOT / "benches" / "readout_cosim.sv", ROOT / "rtl" / "readout_ctrl.sv"]
 PLATE_DC = 0.5
-LARGEST_STEP = 2e-9
+# Largest steps of the first run and of its reruns, for a run that stops with a collapsed time step
+LARGEST_STEPS = (2e-9, 1.7e-9, 1.4e-9)
 STOP_TIME = 40e-6
 START_PHASE = math.pi / 4
 
@@ -34,11 +35,15 @@ PLAN_LSB = 32.9e-9
 PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
 SEARCH_SPAN = 32
-IDLE_PERIODS = 4
+IDLE_PERIODS = 3
 
 
 class BenchError(RuntimeError):
     """A simulation that failed or printed no figure."""
+
+
+class StepCollapse(BenchError):
+    """A run that stopped with a time step collapsed to nothing."""
 
 
 @dataclass(frozen=True)
@@ -125,7 +130,8 @@ def run_folder(corner, stem):
     return folder
 
 
-def write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua=0.0, converting=True, stop=STOP_TIME):
+def write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua=0.0, converting=True, stop=STOP_TIME,
+               largest_step=LARGEST_STEPS[0]):
     """The run's own top file: models, cells, the start state as parameters, then the conversion deck."""
     network = resonator if resonator.rm is not None else Resonator(rm=1e12, cp=resonator.cp)
     state = start_state(network, swing.frequency, swing.amplitude, phase=START_PHASE)
@@ -143,7 +149,7 @@ def write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua=0.0, c
         f".param plate_a={PLATE_DC + state.node_a:.6f} plate_b={PLATE_DC + state.node_b:.6f}",
         f".param vsw_start={swing.middle + state.vsw:.6f} rising={int(state.rising)}",
         f".param inphase_ua={inphase_ua:.6g} vsw_middle={swing.middle:.6f}",
-        f".param start_time={30e-9 if converting else 1.0:.4g} stop_time={stop:.4g} largest_step={LARGEST_STEP:.4g}",
+        f".param start_time={30e-9 if converting else 1.0:.4g} stop_time={stop:.4g} largest_step={largest_step:.4g}",
         f".include {DECK}",
     ]
     (run_folder(corner, stem) / f"{stem}.sp").write_text("\n".join(lines) + "\n")
@@ -157,23 +163,43 @@ def run_spice(corner, stem):
         result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{stem}: ngspice exited {result.returncode}; see {log}")
 
     # Count the Icarus shim's reports of a rejected time step, and fail on every other error.
     reversals = len(re.findall(r"(?im)^error: time reversal .* in icarus shim vpi!$", text))
     if reversals:
         progress(f"{stem}: {reversals} time reversals in the Icarus shim")
     checked = re.sub(r"(?im)^error: time reversal .* in icarus shim vpi!$", "", text)
-    for pattern in (r"(?im)^.*timestep too small.*$", r"(?im)^\s*error[: ].*$", r"(?im)^.*simulation\(s\) aborted.*$"):
+    collapse = re.search(r"(?im)^.*timestep too small; time = (\S+),.*$", checked)
+    if collapse:
+        raise StepCollapse(f"{stem}: time step collapsed at {float(collapse[1]) * 1e6:.3f} us ('{collapse[0].strip()}')")
+    for pattern in (r"(?im)^\s*error[: ].*$", r"(?im)^.*simulation\(s\) aborted.*$"):
         found = re.search(pattern, checked)
         if found:
             raise BenchError(f"{stem}: '{found[0].strip()}'; see {log}")
+    if result.returncode != 0:
+        raise BenchError(f"{stem}: ngspice exited {result.returncode}; see {log}")
     points = re.search(r"(?m)^Transient timepoints\s*=\s*(\d+)", text)
     seconds = re.search(r"(?m)^Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
     if points and seconds:
         progress(f"{stem}: {points[1]} time points, {float(seconds[1]):.0f} s of analysis")
     return text
+
+
+def simulate(corner, stem, *deck, **options):
+    """Write and run one deck, and run it again with a smaller largest step if its time step collapses.
+
+    ngspice with the kit's PSP sometimes stops at a sharp edge with its time step cut to nothing, at a point
+    that moves with the largest step. Each stop is reported, and a figure only ever comes from a run that
+    reached its end.
+    """
+    for attempt, largest_step in enumerate(LARGEST_STEPS):
+        write_deck(corner, stem, *deck, largest_step=largest_step, **options)
+        try:
+            return run_spice(corner, stem)
+        except StepCollapse as error:
+            if attempt == len(LARGEST_STEPS) - 1:
+                raise
+            progress(f"{error}; run again with a {LARGEST_STEPS[attempt + 1] * 1e9:.1f} ns largest step")
 
 
 def printed(text, name, stem):
@@ -204,8 +230,7 @@ def settled_swing(time, vsw, after):
 def idle(corner, stem, code, dly_code, resonator, guess):
     """The readout at one code with the logic idle: VSW's settled frequency and swing, and the CP square."""
     stop = 0.2e-6 + IDLE_PERIODS / guess.frequency
-    write_deck(corner, stem, code, dly_code, resonator, guess, converting=False, stop=stop)
-    run_spice(corner, stem)
+    simulate(corner, stem, code, dly_code, resonator, guess, converting=False, stop=stop)
     time, (vsw, across, *_) = record(corner, stem)
     swing = settled_swing(time, vsw, 0.2e-6)
     kept = time > 0.2e-6
@@ -283,8 +308,7 @@ def window_figures(time, vsw, across, chop, enable, motional, vdd, resonator, co
 
 def convert(corner, stem, code, dly_code, swing, resonator, inphase_ua=0.0):
     """One conversion to READY, started from the resonator's steady state at the code's frequency."""
-    write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua)
-    text = run_spice(corner, stem)
+    text = simulate(corner, stem, code, dly_code, resonator, swing, inphase_ua)
     level = corner.vdd / 2
     result = sum(int(printed(text, f"result{index}_level", stem) > level) << index for index in range(11))
     sign = int(printed(text, "sign_level", stem) > level)

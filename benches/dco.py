@@ -27,8 +27,8 @@ START_VSW = 0.53
 # crossing is left out, because the comparators' kickback on VMID takes about a period to settle.
 PERIOD_LEVEL = 0.70
 
-# At a 2 ns largest step the periods at ff_cold scattered by 1.5% from one cycle to the next without a single
-# rejected step, while 1 ns agreed with 0.5 ns within 1e-4, so the largest step is 1 ns.
+# At a 2 ns largest step the periods at ff_cold scattered by 1.5% from one cycle to the next, while 1 ns
+# agreed with 0.5 ns within 1e-4, so the largest step is 1 ns.
 MAX_STEP = 1e-9
 PRINT_STEP = 1e-9
 

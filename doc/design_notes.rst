@@ -115,10 +115,9 @@ VRL cannot be sensed directly
    slope and the same lag. The mid comparator watches VSW directly.
 
 Oscillator operating point and time step
-   The high-gain amplifier nodes failed the operating point at ss_cold; the benches give the amplifier's first
-   stage an initial condition and use rshunt=1e9 with itl1 and itl2 at 500. With gear and a 1 or 2 ns step the
-   transient stopped with "timestep too small" at the mid comparator's edge, so the oscillator runs use a
-   0.5 ns step.
+   The high-gain amplifier nodes failed the operating point at ss_cold, so the benches give the amplifier's
+   first stage an initial condition. The first cut also used rshunt=1e9 and a 0.5 ns step, which damped the
+   resonator on VSW (see below); no deck that holds the resonator uses rshunt now.
 
 Slow start of the DAC
    About 200 pF of unit gate, needed for 0.2% matching, charged from 10 uA, so the DAC ran only about 1 us
@@ -135,13 +134,6 @@ Time reversals in the Icarus shim
    step that ngspice rejected after the co-simulated logic had moved past it. The logic then sees that input a
    few picoseconds late. The conversion benches count these lines and report them, and fail on any other
    error.
-
-A conversion costs about 35 CPU minutes
-   With 600 to 700 PSP transistors, each Newton iteration of the whole readout costs about 7 ms, and the
-   oscillator, the clocked logic and the zero-cross latch hold the time step near 0.2 ns. One conversion at
-   tt took about 40 minutes of one core in run 1, against a budget of 3. CI therefore runs no conversion: the
-   chain and rejection benches refuse to convert unless SHURI_CORNERS=all, which the make targets readout and
-   corners set, and their rows stand in signoff/pending.
 
 Transient stopped in the CHOP delay line
    With gear, a 2 ns largest step and no rshunt, the oscillator at tt stopped with "timestep too small" 65 ns
@@ -187,3 +179,35 @@ Code 0 above 1.3 MHz at ff_cold
    reference is now 21 units and I0 26.3 units, one device each (12.5 uA and 29.8 nA a code at tt). Code 0 is
    1.265 MHz at ff_cold and code 1023 2.960 MHz at ss_hot, while the step at code 0 at ff_cold, about
    2.97 kHz from a two-point fit, stays thin.
+
+The resonator was damped by rshunt
+   The conversion and oscillator decks used `.option rshunt=1e9`, which puts 1 Gohm from every node to
+   ground. The motional nodes swing about 87 V across the reactances of LM and CM, so the shunts damped the
+   bench resonator to a few percent of its current within 2 us, and no conversion saw the resonance. No deck
+   that holds the resonator uses rshunt. The whole readout's operating point converges without it from the
+   oscillator's initial conditions and a few nodesets, and the plates keep their 10 Gohm leakage to VRET.
+
+The oscillator started at code 0
+   The co-simulated logic drives its outputs low until its first input event, so the operating point saw the
+   DAC at code 0. The code then switched on a few picoseconds into the run, and the DAC's reference node,
+   200 pF of unit gates, recovered with a time constant of about 5 us, so the period drifted through the
+   window from 261 ns to 341 ns. Each DAC input of the conversion deck now holds the decoder's value for the
+   first nanosecond, after which the logic drives it, and the code search runs the same deck with the logic
+   idle.
+
+XSPICE tightened the time step control of the whole circuit
+   With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1, which cut the time step at every
+   comparator edge. The conversion deck sets xtrtol=7, ngspice's own default, so the logic does not change
+   the analog truncation control.
+
+Time step collapse at the mid comparator's edge
+   Conversions stopped with "Timestep too small ... cause unrecorded" at the mid comparator's output edge,
+   in runs with and without the logic, while the oscillator alone and the readout held in reset ran on. The
+   leaves had no capacitance on their inner nodes. With wire loads on the comparators, the latch, the CHOP
+   delay and the zero-cross latch, and with the trapezoidal method, the conversions run to READY at a 2 ns
+   largest step. Gear stopped at the same edges.
+
+Breakpoints of the logic's outputs set the discharge's time step
+   Each edge of a bridge from the logic is a pair of breakpoints, and ngspice restarts the step at about 1 ps
+   after each, so the zero-cross strobe cost about 40 time points a clock, 4,150 points per microsecond of
+   discharge against 560 in the window.
