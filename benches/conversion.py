@@ -178,10 +178,12 @@ def run_spice(corner, stem):
             raise BenchError(f"{stem}: '{found[0].strip()}'; see {log}")
     if result.returncode != 0:
         raise BenchError(f"{stem}: ngspice exited {result.returncode}; see {log}")
-    points = re.search(r"(?m)^Transient timepoints\s*=\s*(\d+)", text)
-    seconds = re.search(r"(?m)^Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
-    if points and seconds:
-        progress(f"{stem}: {points[1]} time points, {float(seconds[1]):.0f} s of analysis")
+    usage = {name: re.search(rf"(?m)^{re.escape(name)}\s*=\s*([0-9.]+)", text) for name in
+             ("Transient timepoints", "Transient iterations", "Transient load time", "Total analysis time (seconds)")}
+    if all(usage.values()):
+        progress(f"{stem}: {usage['Transient timepoints'][1]} time points, {usage['Transient iterations'][1]} iterations, "
+                 f"{float(usage['Transient load time'][1]):.0f} s of device load in {float(usage['Total analysis time (seconds)'][1]):.0f} s "
+                 "of analysis")
     return text
 
 
@@ -289,18 +291,21 @@ def window_figures(time, vsw, across, chop, enable, motional, vdd, resonator, co
     drift = 100 * (periods[-4:].mean() - periods[:4].mean()) / periods.mean()
     frequency = 1 / periods.mean()
 
-    # Fit the motional current's fundamental over whole periods.
+    # Fit the fundamentals of the motional current and of VSW over whole periods.
     whole = (time >= rising[0]) & (time <= rising[-1])
     t = time[whole]
     omega = 2 * math.pi * frequency
     basis = np.column_stack([np.sin(omega * t), np.cos(omega * t), np.ones_like(t)])
-    weights = np.gradient(t)
-    fit, *_ = np.linalg.lstsq(basis * weights[:, None] ** 0.5, motional[whole] * weights ** 0.5, rcond=None)
-    amplitude = math.hypot(fit[0], fit[1])
-    swing = 0.5 * (vsw[whole].max() - vsw[whole].min())
+    weights = np.gradient(t) ** 0.5
+
+    def fundamental(signal):
+        fit, *_ = np.linalg.lstsq(basis * weights[:, None], signal[whole] * weights, rcond=None)
+        return math.hypot(fit[0], fit[1])
+
     ratio = float("nan")
     if resonator.rm is not None:
-        ratio = amplitude / abs(branch_phasors(resonator, coupling, frequency, 8 * swing / math.pi ** 2)["motional"])
+        expected = branch_phasors(resonator, coupling, frequency, fundamental(vsw))["motional"]
+        ratio = fundamental(motional) / abs(expected)
 
     demodulated = measure.demodulated_amplitude(t, across[whole], chop[whole] - vdd / 2)
     return frequency, drift, ratio, demodulated

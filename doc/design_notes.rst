@@ -196,18 +196,39 @@ The oscillator started at code 0
    idle.
 
 XSPICE tightened the time step control of the whole circuit
-   With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1, which cut the time step at every
-   comparator edge. The conversion deck sets xtrtol=7, ngspice's own default, so the logic does not change
-   the analog truncation control.
+   With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole circuit. The
+   conversion deck sets xtrtol=7, ngspice's own default, so the logic does not change the analog truncation
+   control, which reltol sets instead (next note).
 
-Time step collapse at the mid comparator's edge
-   Conversions stopped with "Timestep too small ... cause unrecorded" at the mid comparator's output edge,
-   in runs with and without the logic, while the oscillator alone and the readout held in reset ran on. The
-   leaves had no capacitance on their inner nodes. With wire loads on the comparators, the latch, the CHOP
-   delay and the zero-cross latch, and with the trapezoidal method, the conversions run to READY at a 2 ns
-   largest step. Gear stopped at the same edges.
+The high turn fired twice
+   With the first-cut leaves, one period in about ten was 27 ns long, because the high turn reversed the
+   ramp, let it rise again and reversed it a second time (conversion and oscillator-alone runs at tt, 0.5 ns
+   largest step). The faster comparators and the current-starved latch outputs of this change show no double
+   turn in 8 us runs at tt.
+
+A loose tolerance moved the oscillator by 1.2%
+   At reltol=1e-3 the oscillator alone at code 783 with the resonator on VSW ran at a mean period of 341.8 ns
+   with 1.6 ns of scatter from period to period (trapezoidal method, 2 ns largest step, tt). At reltol=1e-4 it ran at 345.83 ns with 0.04 ns
+   of scatter, and at reltol=1e-4 with a 0.25 ns step at 345.88 ns. A 4 ns step or a looser truncation
+   control (trtol 20 or 70) with reltol=1e-4 gave the 1e-3 result again, and so did reltol=2e-4. The
+   resonance's half bandwidth is 0.14%, so the conversions, the code search and the oscillator benches run at
+   reltol=1e-4 with a largest step of 2 ns or less.
+
+Time step collapse at sharp edges
+   Conversions stopped with "Timestep too small ... cause unrecorded" and a step of 2.5e-21 s at sharp edges:
+   the mid comparator's output, a turn, the first zero-cross strobe, the start of the discharge. At the stop,
+   every poly resistor reported a voltage beyond its model's range, so Newton's iterate had run away, and the
+   kit's PSP (compiled from Verilog-A) has no voltage limiting. The oscillator benches found a plain Newton step
+   on a chain of inverters going to NaN in the operating point. Wire loads on the inner nodes of the
+   comparators, the latches, the CHOP delay and the zero-cross latch, the trapezoidal method (gear stopped
+   sooner) and gmin=1e-10 made stops rarer but did not end them: about half of the conversions at tt still
+   stopped somewhere. The stop moves with the largest step, so a conversion that stops is run again with a
+   1.7 ns and then a 1.4 ns largest step, and each stop is printed. The cause is not mended.
 
 Breakpoints of the logic's outputs set the discharge's time step
    Each edge of a bridge from the logic is a pair of breakpoints, and ngspice restarts the step at about 1 ps
    after each, so the zero-cross strobe cost about 40 time points a clock, 4,150 points per microsecond of
-   discharge against 560 in the window.
+   discharge against 560 in the window at reltol=1e-3. The logic now gives the bench its clock gate's latched
+   enable, and the bench gates its clock with the kit's NAND and inverter cells, so the strobe has no
+   breakpoints. The latch alone, strobed that way, still takes about 50 points a clock at reltol=1e-4 against
+   15 at 1e-3, so the discharge sets the cost of a conversion at the peak.
