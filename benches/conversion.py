@@ -25,7 +25,7 @@ TRIM = SPICE / "chop_trim.spice"
 LOGIC_SOURCES = [ROOT / "benches" / "readout_cosim.sv", ROOT / "rtl" / "readout_ctrl.sv"]
 PLATE_DC = 0.5
 # Largest steps of the first run and of its reruns, for a run that stops with a collapsed time step
-LARGEST_STEPS = (2e-9, 1.7e-9, 1.4e-9)
+LARGEST_STEPS = (1e-9, 0.85e-9, 0.7e-9)
 STOP_TIME = 40e-6
 START_PHASE = math.pi / 4
 
@@ -245,23 +245,32 @@ def idle(corner, stem, code, dly_code, resonator, guess):
     return swing, abs(square)
 
 
-def find_codes(corner, dly_code, targets, resonator, square=False, workers=2):
-    """The code nearest each target frequency, from two idle runs of the whole readout.
+def find_codes(corner, dly_code, targets, resonator, square=False, workers=2, tries=3):
+    """The code nearest each target frequency, from pairs of idle runs of the whole readout.
 
-    The two runs bracket the first target, and frequency is taken as linear in code between and a little
-    beyond them, which holds to a small fraction of a step over 2% of the band. With square, each code also
-    comes with the CP square across RREAD there, which scales with the triangle's slope and so with frequency.
+    Each pair brackets the first target, and frequency is taken as linear in code between and a little beyond
+    them, which holds to a small fraction of a step over 2% of the band. Where the line puts the first target
+    outside the pair, as at a corner far from the plan, the next pair is centred on the line's code.
     """
-    first = min(max(planned_code(targets[0]) - SEARCH_SPAN // 2, 0), 1023 - SEARCH_SPAN)
-    codes = (first, first + SEARCH_SPAN)
-    guesses = [Swing(planned_frequency(code), 0.86, 0.19) for code in codes]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = list(pool.map(lambda pair: idle(corner, f"search_{pair[0]}", pair[0], dly_code, resonator, pair[1]),
-                             zip(codes, guesses)))
-    (low, low_square), (high, _) = runs
-    slope = (high.frequency - low.frequency) / SEARCH_SPAN
-    if slope <= 0:
-        raise BenchError(f"{corner.name}: frequency does not rise from code {codes[0]} to {codes[1]}")
+    centre = planned_code(targets[0])
+    for _ in range(tries):
+        first = min(max(centre - SEARCH_SPAN // 2, 0), 1023 - SEARCH_SPAN)
+        codes = (first, first + SEARCH_SPAN)
+        guesses = [Swing(planned_frequency(code), 0.84, 0.22) for code in codes]
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            runs = list(pool.map(lambda pair: idle(corner, f"search_{pair[0]}", pair[0], dly_code, resonator, pair[1]),
+                                 zip(codes, guesses)))
+        (low, low_square), (high, _) = runs
+        slope = (high.frequency - low.frequency) / SEARCH_SPAN
+        if slope <= 0:
+            raise BenchError(f"{corner.name}: frequency does not rise from code {codes[0]} to {codes[1]}")
+        centre = codes[0] + round((targets[0] - low.frequency) / slope)
+        if codes[0] - SEARCH_SPAN // 2 <= centre <= codes[1] + SEARCH_SPAN // 2:
+            break
+        progress(f"{corner.name}: {targets[0] / 1e6:.4f} MHz lies near code {centre}, outside codes {codes[0]} to "
+                 f"{codes[1]}, so the search moves there")
+    else:
+        raise BenchError(f"{corner.name}: no pair of codes brackets {targets[0] / 1e6:.4f} MHz after {tries} pairs")
     found = {}
     for target in targets:
         code = codes[0] + round((target - low.frequency) / slope)

@@ -10,11 +10,14 @@ vsupply vsup 0 {vdd}
 rsupply vsup vdd 0.5
 csupply vdd 0 100n
 iref vdd iref 10u
+* The window levels see a load that follows VSW, so the operating point, taken at one VSW, leaves them off
+* their running mean. A 10 ohm source settles them within a microsecond, where 1 kohm took 100 us and
+* drifted the period through the window.
 vrh_source vrh_s 0 0.84
-rvrh vrh_s vrh 1k
+rvrh vrh_s vrh 10
 cvrh vrh 0 100n
 vrl_source vrl_s 0 0.22
-rvrl vrl_s vrl 1k
+rvrl vrl_s vrl 10
 cvrl vrl 0 100n
 
 * held CHOP delay code

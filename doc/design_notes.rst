@@ -212,7 +212,9 @@ A loose tolerance moved the oscillator by 1.2%
    of scatter, and at reltol=1e-4 with a 0.25 ns step at 345.88 ns. A 4 ns step or a looser truncation
    control (trtol 20 or 70) with reltol=1e-4 gave the 1e-3 result again, and so did reltol=2e-4. The
    resonance's half bandwidth is 0.14%, so the conversions, the code search and the oscillator benches run at
-   reltol=1e-4 with a largest step of 2 ns or less.
+   reltol=1e-4. At ff_cold, where the edges are fastest, a 2 ns largest step still scattered the period by
+   1.5% from one period to the next (332 and 337 ns in turn, in a CP-alone conversion of the first CI run of
+   this change), so the conversions take 1 ns.
 
 Time step collapse at sharp edges
    Conversions stopped with "Timestep too small ... cause unrecorded" and a step of 2.5e-21 s at sharp edges:
@@ -223,7 +225,7 @@ Time step collapse at sharp edges
    comparators, the latches, the CHOP delay and the zero-cross latch, the trapezoidal method (gear stopped
    sooner) and gmin=1e-10 made stops rarer but did not end them: about half of the conversions at tt still
    stopped somewhere. The stop moves with the largest step, so a conversion that stops is run again with a
-   1.7 ns and then a 1.4 ns largest step, and each stop is printed. The cause is not mended.
+   0.85 ns and then a 0.7 ns largest step, and each stop is printed. The cause is not mended.
 
 Breakpoints of the logic's outputs set the discharge's time step
    Each edge of a bridge from the logic is a pair of breakpoints, and ngspice restarts the step at about 1 ps
@@ -232,3 +234,15 @@ Breakpoints of the logic's outputs set the discharge's time step
    enable, and the bench gates its clock with the kit's NAND and inverter cells, so the strobe has no
    breakpoints. The latch alone, strobed that way, still takes about 50 points a clock at reltol=1e-4 against
    15 at 1e-3, so the discharge sets the cost of a conversion at the peak.
+
+A code search that extrapolated too far
+   At ff_cold the planned codes ran at 3.33 and 3.45 MHz, and the line through them put 2.89 MHz 120 codes
+   below, where the conversion then ran at 2.98 MHz (first CI run of this change), because frequency is not
+   linear in code over that span. The search now moves its pair of codes to the line's code until the target
+   lies within the pair.
+
+Window levels off their mean after the operating point
+   The comparators' divider loads VRH by a current that follows VSW, so the operating point, taken with VSW at
+   one level, left VRH a few millivolts off its running mean behind the bench's 1 kohm, and it would settle
+   only with the 100 us time constant of 1 kohm and 100 nF. The conversion bench drives VRH and VRL through
+   10 ohm.

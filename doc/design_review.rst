@@ -169,13 +169,15 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - A glitch of about 10 mV at each turn of VSW put spikes of +8.4 and -4 mV across RREAD against a
        0.35 mV square.
      - degrades a row
-     - See the design notes on the ramp's steering switches.
-     - own row of the oscillator benches on the spike across RREAD
+     - The latch's outputs are current-starved to about 1 ns edges, which brings the spike to about 2.7 mV
+       at tt. The rest comes from the steering hand-over and is not mended (see the design notes).
+     - own row turn_spike of the dco bench at every corner, pending
    * - V5
      - VSW swung 0.674 Vpp at tt against 0.62 Vpp.
      - wrong drive
-     - See the design notes on the window levels.
-     - own row of the oscillator benches on the swing, at every corner
+     - A phase lead on VSWD starts each turn early and an unequal divider lifts the low turn (see the design
+       notes).
+     - own row vsw_swing of the dco bench at every corner, pending at ss_hot
    * - V6
      - CI took 249 CPU-minutes with no conversion.
      - blocks landing
@@ -185,7 +187,7 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - Leaf schematics are written by a generator and cannot be read as drawings.
      - style
      - Not fixed yet.
-     - listed in signoff/pending
+     - listed in signoff/pending (schematics)
    * - V8
      - contrast_db raised an error when both codes 2% off read 0, which is the best case.
      - wrong result
