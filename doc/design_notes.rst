@@ -224,8 +224,11 @@ Time step collapse at sharp edges
    on a chain of inverters going to NaN in the operating point. Wire loads on the inner nodes of the
    comparators, the latches, the CHOP delay and the zero-cross latch, the trapezoidal method (gear stopped
    sooner) and gmin=1e-10 made stops rarer but did not end them: about half of the conversions at tt still
-   stopped somewhere. The stop moves with the largest step, so a conversion that stops is run again with a
-   0.85 ns and then a 0.7 ns largest step, and each stop is printed. The cause is not mended.
+   stopped somewhere. The stop moves with the largest step, so a conversion that stops is run again with
+   largest steps of 0.85, 0.7, 0.6 and 0.5 ns in turn, and each stop is printed. In the first clean-clone run
+   (run 2 of the README) the peak conversions at tt and ff_cold and one rejection conversion at ss_cold
+   stopped at 1, 0.85 and 0.7 ns. The peak conversion at ff_cold stopped at 0.6 and 0.5 ns as well. The cause
+   is not mended.
 
 Breakpoints of the logic's outputs set the discharge's time step
    Each edge of a bridge from the logic is a pair of breakpoints, and ngspice restarts the step at about 1 ps

@@ -147,9 +147,10 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
        after time reversals of the Icarus shim and one inside the window.
      - blocks rows
      - Wire loads on the inner nodes of the comparators, the latches, the CHOP delay and the zero-cross
-       latch, the trapezoidal method, and xtrtol kept at ngspice's default (see the design notes). No
-       solver option hides a failed step.
-     - chain and rejection benches, which fail on any ngspice error, at every corner in CI
+       latch, the trapezoidal method and gmin=1e-10 made the stops rarer. A conversion that still stops is
+       run again with a smaller largest step, and every stop is printed. The cause is not found, and the
+       peak conversion at ff_cold stops at every step tried.
+     - chain and rejection benches at every corner in CI; listed in signoff/pending (step_collapse)
    * - V2
      - rshunt=1e9 in the conversion deck damped the bench resonator to a few percent of its current within
        2 us, so the peak read like the CP residue and the contrast was about 0 dB.
@@ -162,9 +163,12 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - One conversion cost about 19 CPU-minutes, with the step held near 0.2 ns by the print step and by the
        breakpoints of the 100 MHz PULSE clock.
      - blocks CI
-     - A 2 ns largest step set on purpose, a sine bench clock, the zero-cross strobe gated from the bench
-       clock in the kit's cells instead of a bridge, a 200 ns reset, fewer DAC and CHOP delay devices.
-     - the cost of each conversion is printed by the benches; figures in the README
+     - A largest step set on purpose, a sine bench clock, the zero-cross strobe gated from the bench clock in
+       the kit's cells instead of a bridge, a 200 ns reset, fewer DAC, CHOP delay and discharge devices. The
+       tolerance that the oscillator's accuracy needs (reltol=1e-4) costs more than these save, so a
+       conversion still takes 8 to 20 CPU-minutes.
+     - the cost of each conversion is printed by the benches; figures in the README; listed in
+       signoff/pending (conversion_time)
    * - V4
      - A glitch of about 10 mV at each turn of VSW put spikes of +8.4 and -4 mV across RREAD against a
        0.35 mV square.
@@ -181,8 +185,9 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
    * - V6
      - CI took 249 CPU-minutes with no conversion.
      - blocks landing
-     - Cheaper oscillator benches and conversions.
-     - CI's CPU and wall time, measured on a clean clone, in the README
+     - Cheaper oscillator benches (dco, chop, startup); the conversions at four corners add more than that
+       saves.
+     - CI's CPU and wall time, measured on a clean clone, in the README; listed in signoff/pending (ci_time)
    * - V7
      - Leaf schematics are written by a generator and cannot be read as drawings.
      - style
@@ -204,8 +209,9 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - With the bench faults removed, a CP residue of about +306 codes cancelled most of the motional signal
        of about -702 codes, so the contrast was 2.1 dB.
      - blocks rows
-     - A CHOP delay range that reaches the null, the trim search run at tt, and the turn glitch removed.
-     - chain and rejection benches at every corner
+     - A CHOP delay line of two RC stages whose range reaches the null at tt, and the trim search run at tt.
+       The CP square alone reads +5, +46, -2 and -7 codes at tt, ss_hot, ss_cold and ff_cold with the code held.
+     - rejection bench at every corner (quadrature_rejection); chain bench where it converts
 
 Review of the plan after the first cut
 --------------------------------------
