@@ -249,3 +249,17 @@ Window levels off their mean after the operating point
    one level, left VRH a few millivolts off its running mean behind the bench's 1 kohm, and it would settle
    only with the 100 us time constant of 1 kohm and 100 nF. The conversion bench drives VRH and VRL through
    10 ohm.
+
+The slow corners cannot reach 2% above the peak
+   With VRH and VRL through 10 ohm, code 1023 runs at 2.904 MHz at ss_hot in the conversion bench, while the
+   chain's conversion 2% above the peak needs 2.948 MHz, so the search put that target at code 1048 (code 1034
+   at ss_cold) and the chain bench stopped there (run 2 of the README). The dco bench, whose references sit
+   behind 1 kohm and sag a few millivolts, reads 2.945 MHz at code 1023 at ss_hot. Not mended: the DAC's range
+   must grow by about 2% at the slow corners.
+
+Turn spikes set the demodulated input
+   Demodulated with CHOP over the window, the voltage across RREAD reads -13 to -19 uV for the CP square alone
+   at every corner (run 2), although the readout converts the same square to a few codes. The spikes at the
+   turns (about 2.5 mV for about 1 ns, twice a period, at a fixed phase to CHOP) make that figure; the
+   amplifier and the transconductor do not pass them at full height. The readings are therefore checked
+   against the demodulated input as the difference between the peak conversion and the CP square alone.

@@ -94,8 +94,8 @@ Review of the plan
      - CI's CPU time of 220 to 260 minutes is near the 30-minute aim on 8 cores.
      - degrades margin
      - Faults aim at short benches, transients stop at READY, and a conversion costs 3 minutes or less.
-     - not met: a conversion costs about 35 CPU minutes, so CI runs none and the conversions are make targets
-       (listed in signoff/pending)
+     - not met: a conversion costs 8 to 20 CPU-minutes and CI converts at four corners in about 205 to 250
+       CPU-minutes (listed in signoff/pending as conversion_time and ci_time)
 
 Second review
 -------------

@@ -52,7 +52,7 @@ At ss_hot and ss_cold the chain bench does not convert: 2% above 2.89 MHz lies b
 
 Every conversion holds its oscillator within 0.005% from the first four periods of the window to the last four (rows conversion_drift and rejection_drift), and ran at 2.8323, 2.8888 and 2.9482 MHz in the window at tt for targets of 2.8322, 2.89 and 2.9478 MHz. Two percent off the peak, the motional current's fundamental comes out 7% under (below) and 7% over (above) its phasor at the window's frequency and VSW's fundamental, against the 5% of the own row motional_amplitude, which is pending until the start state is understood.
 
-The peak conversion at tt (run 3, 0.6 ns largest step) holds VSW, CHOP and the motional current steady from the start. The motional current's fundamental over the window is 1.2% above its phasor, and the period drifts by 0.0007% through the window. VOD falls by about 75 mV over the window and the discharge brings it back to zero in 555 clocks:
+The peak code at tt sits 15 codes above its lower limit of 540, so a code search that lands half a step off the resonance (about 6% of the reading) would miss it. The peak conversion at tt (run 3, 0.6 ns largest step) holds VSW, CHOP and the motional current steady from the start. The motional current's fundamental over the window is 1.2% above its phasor, and the period drifts by 0.0007% through the window. VOD falls by about 75 mV over the window and the discharge brings it back to zero in 555 clocks:
 
 ![Peak conversion at tt](doc/peak_conversion.png)
 
@@ -99,5 +99,6 @@ A conversion is a plain deck, benches/conversion.sp, which holds the readout, th
 | benches | ngspice decks and the command benches, with their signoff fragments |
 | shuri | the Python package: measurements of contrast, rejection, frequency steps and CHOP placement, and the bench resonator |
 | tests | pytest cases |
+| tools | the leaf schematic writer and the conversion plot |
 | signoff | shuri.toml, the copied locked limits and the pending list |
-| doc | design review, design notes |
+| doc | design review, design notes, the peak conversion's plot, records of runs |
