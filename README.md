@@ -22,7 +22,7 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 2` is the clean-clone `.ci/run` of 21 December 2026 on commit d1da1eb, which ran every bench at the four corners of the specification. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 2` is the clean-clone `.ci/run` of 21 December 2026 on commit d1da1eb, which ran every bench at the four corners of the specification. `run 4` is the clean-clone `.ci/run` on commit 5d35394, which tries the two smaller largest steps: it ended SIGNOFF OPEN with 20 of 34 specification items met and reproduced the figures of runs 2 and 3, among them peak_code_typical (555 codes), power (1.299 mW) and quadrature_rejection (43.17 to 77.87 dB) as met rows. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The aim of 3 CPU-minutes a conversion is not met. Through the window a conversio
 
 About half of the conversions stop once with a collapsed time step (see the design notes), and the bench runs them again with a smaller largest step. In run 2 three conversions stopped at all three largest steps then tried: the peak conversions at tt and ff_cold and the in-phase rejection conversion at ss_cold. Two smaller steps, 0.6 and 0.5 ns, now follow.
 
-Run 2 took 34 minutes 41 seconds of wall time and 205 CPU-minutes (user time of `.ci/run`) on 8 cores, with the failed peak attempts but without the two conversions at ss_hot and ss_cold that the chain bench could not start. The budget is 200 CPU-minutes and 30 minutes, so CI does not fit on a 2-core machine yet (pending row ci_time).
+Run 4 took 39 minutes 58 seconds of wall time and 201 CPU-minutes (user and system time of `.ci/run`) on 8 cores, with every rerun of a collapsed conversion but without the chain's conversions at ss_hot and ss_cold, which the chain bench does not start. Run 2, with three largest steps, took 34 minutes 41 seconds and 205 CPU-minutes. The budget is 200 CPU-minutes and 30 minutes, so CI does not fit on a 2-core machine yet (pending row ci_time).
 
 ## Using it
 
