@@ -59,6 +59,5 @@ readout: netlist
 trim: netlist
 	signoff sim benches/tools.toml trim --corner tt
 
-
 clean:
 	rm -rf build
