@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from shuri import measure  # noqa: E402
-from shuri.resonator import Coupling, Resonator, branch_phasors, start_state  # noqa: E402
+from shuri.resonator import Coupling, Resonator, branch_phasors, periodic_start_state, start_state  # noqa: E402
 from shuri.waveform import read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "conversion.sp"
@@ -25,13 +25,14 @@ TRIM = SPICE / "chop_trim.spice"
 LOGIC_SOURCES = [ROOT / "benches" / "readout_cosim.sv", ROOT / "rtl" / "readout_ctrl.sv"]
 PLATE_DC = 0.5
 # Largest steps of the first run and of its reruns, for a run that stops with a collapsed time step
-LARGEST_STEPS = (1e-9, 0.85e-9, 0.7e-9, 0.6e-9, 0.5e-9)
+LARGEST_STEPS = (0.7e-9, 0.5e-9, 0.6e-9, 0.85e-9)
 STOP_TIME = 40e-6
 START_PHASE = math.pi / 4
+HARMONICS = 25
 
 # Frequency plan of the DAC at typical, which starts the code search
 PLAN_OFFSET = 13.1e-6
-PLAN_LSB = 32.9e-9
+PLAN_LSB = 34.2e-9
 PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
 SEARCH_SPAN = 32
@@ -69,6 +70,10 @@ class Swing:
     frequency: float
     peak: float
     trough: float
+    # VSW's settled harmonics about its mean, referred to the start of a run from start_level (empty before a
+    # run measured them)
+    harmonics: tuple = ()
+    start_level: float = 0.0
 
     @property
     def amplitude(self):
@@ -133,8 +138,12 @@ def run_folder(corner, stem):
 def write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua=0.0, converting=True, stop=STOP_TIME,
                largest_step=LARGEST_STEPS[0]):
     """The run's own top file: models, cells, the start state as parameters, then the conversion deck."""
-    network = resonator if resonator.rm is not None else Resonator(rm=1e12, cp=resonator.cp)
-    state = start_state(network, swing.frequency, swing.amplitude, phase=START_PHASE)
+    network = bench_network(resonator)
+    if swing.harmonics:
+        state = periodic_start_state(network, swing.frequency, swing.harmonics)
+    else:
+        state = start_state(network, swing.frequency, swing.amplitude, phase=START_PHASE)
+    vsw_start = start_level(network, swing)
     motional = resonator.rm is not None
     lines = [
         f"* {stem}: code {code} at {corner.name}",
@@ -147,12 +156,24 @@ def write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua=0.0, c
         f".param inductor_current={state.inductor_current if motional else 0:.6e}"
         f" inductor_voltage={state.inductor_voltage if motional else 0:.6e}",
         f".param plate_a={PLATE_DC + state.node_a:.6f} plate_b={PLATE_DC + state.node_b:.6f}",
-        f".param vsw_start={swing.middle + state.vsw:.6f} rising={int(state.rising)}",
+        f".param vsw_start={vsw_start:.6f} rising={int(state.rising)}",
         f".param inphase_ua={inphase_ua:.6g} vsw_middle={swing.middle:.6f}",
         f".param start_time={30e-9 if converting else 1.0:.4g} stop_time={stop:.4g} largest_step={largest_step:.4g}",
         f".include {DECK}",
     ]
     (run_folder(corner, stem) / f"{stem}.sp").write_text("\n".join(lines) + "\n")
+
+
+def bench_network(resonator):
+    """The resonator as the deck holds it, with a motional branch of no effect for the feedthrough alone."""
+    return resonator if resonator.rm is not None else Resonator(rm=1e12, cp=resonator.cp)
+
+
+def start_level(resonator, swing):
+    """VSW at the start of a run, halfway up its rising ramp."""
+    if swing.harmonics:
+        return swing.start_level
+    return swing.middle + start_state(resonator, swing.frequency, swing.amplitude, phase=START_PHASE).vsw
 
 
 def run_spice(corner, stem):
@@ -217,8 +238,12 @@ def record(corner, stem):
     return read_wrdata(corner.folder / stem / "conversion.txt", 6)
 
 
-def settled_swing(time, vsw, after):
-    """Frequency and swing of VSW over whole periods after the given time."""
+def settled_swing(time, vsw, after, start):
+    """Frequency, swing and harmonics of VSW over whole periods after the given time, from a start at start.
+
+    The harmonics are referred to t = 0, so that a run started from the same VSW finds the resonator in step
+    with the oscillator's own phase, start-up lag included.
+    """
     kept = time > after
     time, vsw = time[kept], vsw[kept]
     level = 0.5 * (vsw.max() + vsw.min())
@@ -227,7 +252,14 @@ def settled_swing(time, vsw, after):
         raise BenchError(f"only {rising.size} rising crossings of VSW after {after * 1e6:.2f} us")
     whole = (time >= rising[0]) & (time <= rising[-1])
     period = (rising[-1] - rising[0]) / (rising.size - 1)
-    return Swing(1 / period, float(vsw[whole].max()), float(vsw[whole].min()))
+    peak, trough = float(vsw[whole].max()), float(vsw[whole].min())
+
+    # Take VSW's harmonics over whole periods, referred to t = 0.
+    omega = 2 * math.pi / period
+    span = time[whole][-1] - time[whole][0]
+    harmonics = tuple(complex(2 / span * np.trapezoid(vsw[whole] * np.exp(-1j * order * omega * time[whole]),
+                                                     time[whole])) for order in range(1, HARMONICS + 1))
+    return Swing(1 / period, peak, trough, harmonics, start)
 
 
 def idle(corner, stem, code, dly_code, resonator, guess):
@@ -235,7 +267,7 @@ def idle(corner, stem, code, dly_code, resonator, guess):
     stop = 0.2e-6 + IDLE_PERIODS / guess.frequency
     simulate(corner, stem, code, dly_code, resonator, guess, converting=False, stop=stop)
     time, (vsw, across, *_) = record(corner, stem)
-    swing = settled_swing(time, vsw, 0.2e-6)
+    swing = settled_swing(time, vsw, 0.2e-6, start_level(bench_network(resonator), guess))
     kept = time > 0.2e-6
     level = swing.middle
     rising = measure.crossings(time[kept], vsw[kept], level, "rise")
@@ -279,7 +311,7 @@ def find_codes(corner, dly_code, targets, resonator, square=False, workers=2, tr
             raise BenchError(f"{corner.name}: {target / 1e6:.4f} MHz lies outside the codes (code {code})")
         nearest = low if abs(code - codes[0]) <= abs(code - codes[1]) else high
         frequency = low.frequency + slope * (code - codes[0])
-        swing = Swing(frequency, nearest.peak, nearest.trough)
+        swing = Swing(frequency, nearest.peak, nearest.trough, nearest.harmonics, nearest.start_level)
         progress(f"{corner.name}: code {code} for {target / 1e6:.4f} MHz ({frequency / 1e6:.5f} MHz by the line)")
         found[target] = ((code, swing), low_square * frequency / low.frequency) if square else (code, swing)
     return found

@@ -3,7 +3,9 @@
 * this deck: vdd, code, dly_code, cp, rm, lm, cm, the resonator's start state (inductor_current,
 * inductor_voltage, plate_a, plate_b), the oscillator's start (vsw_start, rising), inphase_ua, vsw_middle,
 * start_time (past stop_time for an idle run), stop_time and largest_step.
-.option method=trap reltol=1e-4 gmin=1e-10 itl1=500 itl2=500
+* Gear's second order rule damps the ringing that stopped trapezoidal runs at a comparator's regeneration,
+* and at these steps it leaves the resonator's Q as it is (see the design notes).
+.option method=gear reltol=1e-4 gmin=1e-10 itl1=500 itl2=500
 
 * supply, reference current and window levels
 vsupply vsup 0 {vdd}

@@ -217,18 +217,27 @@ A loose tolerance moved the oscillator by 1.2%
    this change), so the conversions take 1 ns.
 
 Time step collapse at sharp edges
-   Conversions stopped with "Timestep too small ... cause unrecorded" and a step of 2.5e-21 s at sharp edges:
-   the mid comparator's output, a turn, the first zero-cross strobe, the start of the discharge. At the stop,
-   every poly resistor reported a voltage beyond its model's range, so Newton's iterate had run away, and the
-   kit's PSP (compiled from Verilog-A) has no voltage limiting. The oscillator benches found a plain Newton step
-   on a chain of inverters going to NaN in the operating point. Wire loads on the inner nodes of the
-   comparators, the latches, the CHOP delay and the zero-cross latch, the trapezoidal method (gear stopped
-   sooner) and gmin=1e-10 made stops rarer but did not end them: about half of the conversions at tt still
-   stopped somewhere. The stop moves with the largest step, so a conversion that stops is run again with
-   largest steps of 0.85, 0.7, 0.6 and 0.5 ns in turn, and each stop is printed. In the first clean-clone run
-   (run 2 of the README) the peak conversions at tt and ff_cold and one rejection conversion at ss_cold
-   stopped at 1, 0.85 and 0.7 ns. The peak conversion at ff_cold stopped at 0.6 and 0.5 ns as well. The cause
-   is not mended.
+   Conversions stopped with "Timestep too small ... cause unrecorded" and a step of about 1e-21 s. Two causes
+   were separated on reruns of run 4's stopped decks, one conversion at a time at tt and ff_cold.
+
+   With the trapezoidal rule, the conversion 2% below the peak at tt stopped at 5.873 us, as the low comparator
+   began to regenerate after a run of 1 ns steps. No resistor reported a voltage beyond its range, and 50
+   Newton iterations a step (itl4=50) stopped at the same instant, so Newton did not run away. Every damped
+   rule passed: gear read +6 and trapezoidal with xmu from 0.49 down to 0.4 read +5 to -3. The xmu runs damp
+   the resonator as well (its fundamental fell from 0.926 to 0.867 of the phasor as xmu went from 0.5 to 0.4),
+   while gear at 1 ns matched the trapezoidal rerun at 0.85 ns (+6, 0.928 and 0.926 of the phasor,
+   2.83272 and 2.83229 MHz). The conversion deck now uses gear.
+
+   With gear, the peak conversion at tt stopped at 7.560 us at a 1 ns step, where the zero-cross strobe had
+   just started and a step of 1 ns spanned a clock edge. There every poly resistor reported a voltage beyond
+   its range, so Newton's iterate had run away. ngspice does not restore the last solution after a failed
+   step, and the kit's transistors, loaded through OSDI, start each retry from the node voltages of the last
+   iterate, so every smaller step starts from the runaway point and fails too. This is a property of the
+   simulator and the compiled models, and the deck cannot mend it. The same deck passed at 0.7 ns and 0.5 ns
+   (-559 and -558), and the peak conversion at ff_cold passed at 1 ns and 0.5 ns (-555 both times). A
+   conversion now starts at a 0.7 ns largest step, which costs about 5% more points than 1 ns because
+   gear's truncation control sets the step almost everywhere, and a run that stops is run again at 0.5, 0.6
+   and 0.85 ns, with each stop printed.
 
 Breakpoints of the logic's outputs set the discharge's time step
    Each edge of a bridge from the logic is a pair of breakpoints, and ngspice restarts the step at about 1 ps
@@ -254,8 +263,13 @@ The slow corners cannot reach 2% above the peak
    With VRH and VRL through 10 ohm, code 1023 runs at 2.904 MHz at ss_hot in the conversion bench, while the
    chain's conversion 2% above the peak needs 2.948 MHz, so the search put that target at code 1048 (code 1034
    at ss_cold) and the chain bench stopped there (run 2 of the README). The dco bench, whose references sit
-   behind 1 kohm and sag a few millivolts, reads 2.945 MHz at code 1023 at ss_hot. Not mended: the DAC's range
-   must grow by about 2% at the slow corners.
+   behind 1 kohm and sag a few millivolts, reads 2.945 MHz at code 1023 at ss_hot. The DAC's reference is now
+   20.2 units instead of 21, so the unit current grew by 4%, and I0 is 25.3 units, which keeps code 0 where it
+   was. In the conversion bench code 1023 then runs at 2.974 MHz at ss_hot and 3.004 MHz at ss_cold, which puts
+   2.948 MHz at about code 1008 and 994 (single runs of the idle readout). The price is the step at ff_cold,
+   2.927 kHz at code 1023 in the dco bench against 3 kHz. The spread of the top frequency over the corners,
+   2.97 to 4.14 MHz, comes from the ramp capacitor's corners and the turn time, and leaves room for little
+   more.
 
 Turn spikes set the demodulated input
    Demodulated with CHOP over the window, the voltage across RREAD reads -13 to -19 uV for the CP square alone
@@ -263,3 +277,42 @@ Turn spikes set the demodulated input
    turns (about 2.5 mV for about 1 ns, twice a period, at a fixed phase to CHOP) make that figure; the
    amplifier and the transconductor do not pass them at full height. The readings are therefore checked
    against the demodulated input as the difference between the peak conversion and the CP square alone.
+
+A mis-started resonator beat through the window
+   Off the peak the motional current's fundamental over the window read 0.927 and 1.07 of its phasor (run 4,
+   tt), and its amplitude period by period rose and fell by 8% through the window, a beat at the 2% offset
+   between the drive and the resonance. The start state came from an ideal triangle at a quarter period, while
+   the oscillator lags its own steady state by a few nanoseconds after the start from its initial conditions,
+   and its turns move the fundamental's phase by about 0.1 rad against the triangle's. The code search now
+   keeps VSW's first 25 harmonics over its settled periods, referred to the run's start, and the conversion,
+   which starts VSW from the same level, takes the resonator's state from them.
+
+The zero-cross latch costs most of a conversion at the peak
+   At reltol=1e-4 with gear the discharge takes about 8,400 accepted time points a microsecond, about 84 a
+   clock, against about 2,100 in the window (peak conversions at tt and ff_cold). Strobed every clock with its
+   inputs equal, the latch alone took about 106 accepted points a clock at reltol=1e-4 and 34 at 1e-3 (1 us
+   idle readout with the strobe held on). A tolerance set with ngspice's option command after a stop did not reach
+   the resumed run. At reltol=3e-4 the oscillator ran 0.026% fast with 0.04 ns of scatter against 1e-4, and
+   the conversion 2% below the peak read +2 instead of +6 and the peak conversion at ff_cold -528 instead of
+   -555, so the conversions stay at 1e-4.
+
+Start-up detector tripped early at ss_hot
+   The DAC's start-up follower (MSU) was turned off by a 4/0.5 um detector (MSD) that took its 1 uA pull-up
+   once ref passed about 0.19 V at ss_hot, well below the final ref of about 0.45 V. The 10 uA into 200 pF of
+   unit gates then charged ref at about 0.05 V/us, the ramp ran at about a sixth of its code 0 current, and VSW
+   had not finished its first swing 6.2 us after the supply ramp (startup bench). The detector is now one unit
+   cell of the DAC (3.2/80 um, 16 fingers) against a pull-up of about 0.3 uA, so it trips at a fixed share of
+   the final current at every corner. The startup bench then gave 1.01, 2.24, 2.86 and 0.68 us at tt, ss_hot,
+   ss_cold and ff_cold (single-bench runs with that change alone).
+
+Both steering switches off at each turn
+   Q and QB cross near mid-supply, where none of the four steering switches of osc_ramp conducts, so for about
+   0.2 ns at each turn the ramp source pulled ps up to 0.98 V and the sink pulled ns down to 0.05 V, and both
+   then emptied into VG and VSW (turn deck at tt, code 783, 0.02 ns largest step). C_T ties VG to VSW within a
+   nanosecond, so that charge moves VSW against the plates' 0.9 pF alone. Steering each switch pair from its
+   own NOR or NAND pair, which makes the new path before the old one breaks, with edges slowed to 0.5 to 1 ns,
+   brought the spike to 1.05, 1.38, 1.33 and 1.34 times the CP square at tt, ss_hot, ss_cold and ff_cold (dco
+   bench). The slowed drivers lengthen the turn at ss_hot, where code 1023 fell from 3.017 to 2.961 MHz and
+   the swing grew from 0.635 to 0.639 V, which the slow corners' range cannot afford, so that candidate is not
+   in the design. What remains comes from ps and ns themselves, which move by 0.12 to 0.2 V between their two
+   states, so the fix at the cause is to hold both at one potential in either state. Not mended.

@@ -146,10 +146,12 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - Both conversions of `make readout` stopped with "Timestep too small ... cause unrecorded", one just
        after time reversals of the Icarus shim and one inside the window.
      - blocks rows
-     - Wire loads on the inner nodes of the comparators, the latches, the CHOP delay and the zero-cross
-       latch, the trapezoidal method and gmin=1e-10 made the stops rarer. A conversion that still stops is
-       run again with a smaller largest step, and every stop is printed. The cause is not found, and the
-       peak conversion at ff_cold stops at every step tried.
+     - Two causes were separated on reruns of stopped decks. The trapezoidal rule stopped at a comparator's
+       regeneration without a Newton runaway, and gear, which damps that ringing without damping the
+       resonator, now replaces it. With gear a step that spans a clock edge in the discharge can still send
+       Newton away, and the simulator restarts the transistors from the runaway iterate, which the deck
+       cannot mend. A conversion starts at a 0.7 ns largest step, a run that stops is run again at 0.5, 0.6
+       and 0.85 ns, and every stop is printed.
      - chain and rejection benches at every corner in CI; listed in signoff/pending (step_collapse)
    * - V2
      - rshunt=1e9 in the conversion deck damped the bench resonator to a few percent of its current within

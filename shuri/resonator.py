@@ -119,3 +119,28 @@ def start_state(resonator, frequency, amplitude, coupling=Coupling(), count=25, 
         node_b=totals["node_b"],
         vin=totals["vin"],
     )
+
+
+def periodic_start_state(resonator, frequency, harmonics, coupling=Coupling()):
+    """Steady state at t = 0 for a periodic VSW of mean + sum Re(c_n exp(j n omega t)), c_n = harmonics[n - 1].
+
+    VSW's shape comes from a simulation, so the start state follows the turns and the phase of its fundamental
+    instead of an ideal triangle's.
+    """
+    totals = dict.fromkeys(("motional", "inductor_voltage", "cm_voltage", "node_a", "node_b", "vin"), 0.0)
+    for order, coefficient in enumerate(harmonics, start=1):
+        phasors = branch_phasors(resonator, coupling, order * frequency, 1j * coefficient)
+        for name in totals:
+            totals[name] += phasors[name].imag
+    slope = sum(-order * coefficient.imag for order, coefficient in enumerate(harmonics, start=1))
+    return StartState(
+        phase=float("nan"),
+        vsw=sum(coefficient.real for coefficient in harmonics),
+        rising=slope > 0,
+        inductor_current=totals["motional"],
+        inductor_voltage=totals["inductor_voltage"],
+        cm_voltage=totals["cm_voltage"],
+        node_a=totals["node_a"],
+        node_b=totals["node_b"],
+        vin=totals["vin"],
+    )

@@ -1,11 +1,12 @@
 """Resonator phasor tests"""
 
+import cmath
 import math
 
 import pytest
 
-from shuri.resonator import (Coupling, Resonator, branch_phasors, start_state, triangle_harmonics,
-                             triangle_value)
+from shuri.resonator import (Coupling, Resonator, branch_phasors, periodic_start_state, start_state,
+                             triangle_harmonics, triangle_value)
 
 
 def test_bench_resonator_elements():
@@ -90,3 +91,33 @@ def test_start_state_at_a_chosen_phase_obeys_the_branch_voltages():
         across = state.node_a - state.node_b
         branch = state.inductor_current * resonator.rm + state.inductor_voltage + state.cm_voltage
         assert across == pytest.approx(branch, abs=1e-4 * abs(state.cm_voltage) + 1e-6)
+
+
+def test_periodic_start_state_of_a_triangle_matches_the_triangle_model():
+    resonator = Resonator()
+    for scale in (0.98, 1.0, 1.02):
+        expected = start_state(resonator, scale * resonator.f0, 0.31, phase=math.pi / 4)
+        # Sine terms Im(b exp(j n (wt + phase))) are Re(-j b exp(j n phase) exp(j n wt)).
+        harmonics = [0j] * 49
+        for order, peak in triangle_harmonics(0.31):
+            harmonics[order - 1] = -1j * peak * cmath.exp(1j * order * math.pi / 4)
+        state = periodic_start_state(resonator, scale * resonator.f0, harmonics)
+        assert state.vsw == pytest.approx(expected.vsw, abs=2e-3)
+        assert state.rising
+        assert state.inductor_current == pytest.approx(expected.inductor_current, rel=1e-9)
+        assert state.inductor_voltage == pytest.approx(expected.inductor_voltage, rel=1e-9)
+        assert state.node_a == pytest.approx(expected.node_a, rel=1e-9)
+
+
+def test_periodic_start_state_follows_a_phase_shift_of_the_drive():
+    resonator = Resonator()
+    frequency = 0.98 * resonator.f0
+    cosine = periodic_start_state(resonator, frequency, [0.25 + 0j])
+    shifted = periodic_start_state(resonator, frequency, [0.25 * cmath.exp(0.1j)])
+    # A drive 0.1 rad ahead moves the motional current's phasor by the same angle.
+    phasor = branch_phasors(resonator, Coupling(), frequency, 1j * 0.25)["motional"]
+    assert cosine.inductor_current == pytest.approx(phasor.imag)
+    assert shifted.inductor_current == pytest.approx((phasor * cmath.exp(0.1j)).imag)
+    # A sine rises through its mean at t = 0, a cosine sits at its top.
+    assert periodic_start_state(resonator, frequency, [-0.25j]).rising
+    assert not cosine.rising

@@ -14,8 +14,8 @@ PORTS = [
 NOTES = [
     "DCO current DAC, 6 unary + 4 binary bits\n"
     "VDD 1.08 to 1.32 V, IBIAS 10 uA out of the pin\n"
-    "OUT sinks I0 + CODE x I_LSB, 12.5 uA + CODE x 29.8 nA at typical\n"
-    "I_LSB = 10 uA / 336, I0 = 421 I_LSB\n"
+    "OUT sinks I0 + CODE x I_LSB, 12.5 uA + CODE x 31.0 nA at typical\n"
+    "I_LSB = 10 uA / 323, I0 = 405 I_LSB\n"
     "OUT must sit at 0.35 V or more",
 ]
 
@@ -25,22 +25,23 @@ DEVICES = [
     pmos("MPR", "ref", "IBIAS", "VDD", "VDD", w="4u", l="2u", reason="10 uA into the reference"),
     nmos("MSU", "VDD", "start", "ref", "VSS", w="2u", l="0.13u",
          reason="charges the 200 pF of unit gates at power-up"),
-    nmos("MSD", "start", "ref", "VSS", "VSS", w="4u", l="0.5u", reason="turns MSU off below the final ref"),
-    pmos("MSP", "start", "IBIAS", "VDD", "VDD", w="0.4u", l="2u", reason="1 uA pull-up"),
+    nmos("MSD", "start", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16,
+         reason="one unit cell, 0.495 uA at the final ref,\nso MSU turns off at a fixed share\nof the final current at every corner"),
+    pmos("MSP", "start", "IBIAS", "VDD", "VDD", w="0.4u", l="6u", reason="about 0.3 uA pull-up"),
 
     # reference and unary cells
-    nmos("MR", "ref", "ref", "VSS", "VSS", w="67.2u", l="80u", ng=336,
-         reason="reference, 21 units in one device\nsets the unit to 0.476 uA"),
+    nmos("MR", "ref", "ref", "VSS", "VSS", w="64.6u", l="80u", ng=323,
+         reason="reference, 20.2 units in one device\nsets the unit to 0.495 uA, so that code 1023\nreaches 2% above 2.89 MHz at ss_hot"),
     nmos("MU[62:0]", "unit[62:0]", "ref", "VSS", "VSS", w="3.2u", l="80u", ng=16,
          reason="unit 16 LSB, sigma(I)/I 0.2%"),
     nmos("MS[62:0]", "OUT", "THERM[62:0]", "unit[62:0]", "VSS", w="0.5u", l="0.13u",
          reason="switch, few mV drop"),
 
     # offset current cells
-    nmos("MZ", "zero", "ref", "VSS", "VSS", w="84.2u", l="80u", ng=421,
-         reason="I0, 26.3 units in one device\nsets code 0 to 1.27 MHz at ff_cold"),
-    nmos("MSZ", "OUT", "VDD", "zero", "VSS", w="13.2u", l="0.13u",
-         reason="always on, as wide as 26.3 unit switches\nso I0 sees the units' drain voltage"),
+    nmos("MZ", "zero", "ref", "VSS", "VSS", w="81u", l="80u", ng=405,
+         reason="I0, 25.3 units in one device\nsets code 0 to 1.25 MHz at ff_cold"),
+    nmos("MSZ", "OUT", "VDD", "zero", "VSS", w="12.65u", l="0.13u",
+         reason="always on, as wide as 25.3 unit switches\nso I0 sees the units' drain voltage"),
 
     # binary cells
     nmos("MB3", "lsb3", "ref", "VSS", "VSS", w="1.6u", l="80u", ng=8, reason="8 fingers of a unit"),
