@@ -19,7 +19,7 @@ def readings(corner, labels):
     codes = find_codes(corner, delay_code, list(targets.values()), resonator)
     jobs = {f"chain_{label}": (codes[target][0], delay_code, codes[target][1], resonator)
             for label, target in targets.items()}
-    found = convert_all(corner, jobs)
+    found = convert_all(corner, jobs, lead="chain_peak")
     return {label: found[f"chain_{label}"] for label in targets}
 
 

@@ -37,6 +37,8 @@ PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
 SEARCH_SPAN = 32
 IDLE_PERIODS = 3
+# Niceness of the shorter conversions that run beside a bench's longest one
+BESIDE_LEAD = 5
 
 
 class BenchError(RuntimeError):
@@ -176,13 +178,16 @@ def start_level(resonator, swing):
     return swing.middle + start_state(resonator, swing.frequency, swing.amplitude, phase=START_PHASE).vsw
 
 
-def run_spice(corner, stem):
+def run_spice(corner, stem, niceness=0):
     """Run one top file in the corner's folder and return its log; a failed run raises."""
     folder = corner.folder / stem
     log = folder / f"{stem}.log"
+    command = ["ngspice", "-b", f"{stem}.sp"]
+    if niceness:
+        command = ["nice", "-n", str(niceness), *command]
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
 
     # Count the Icarus shim's reports of a rejected time step, and fail on every other error.
@@ -209,7 +214,7 @@ def run_spice(corner, stem):
     return text
 
 
-def simulate(corner, stem, *deck, **options):
+def simulate(corner, stem, *deck, niceness=0, **options):
     """Write and run one deck, and run it again with a smaller largest step if its time step collapses.
 
     ngspice with the kit's PSP sometimes stops at a sharp edge with its time step cut to nothing, at a point
@@ -219,7 +224,7 @@ def simulate(corner, stem, *deck, **options):
     for attempt, largest_step in enumerate(LARGEST_STEPS):
         write_deck(corner, stem, *deck, largest_step=largest_step, **options)
         try:
-            return run_spice(corner, stem)
+            return run_spice(corner, stem, niceness)
         except StepCollapse as error:
             if attempt == len(LARGEST_STEPS) - 1:
                 raise
@@ -353,9 +358,9 @@ def window_figures(time, vsw, across, chop, enable, motional, vdd, resonator, co
     return frequency, drift, ratio, demodulated
 
 
-def convert(corner, stem, code, dly_code, swing, resonator, inphase_ua=0.0):
+def convert(corner, stem, code, dly_code, swing, resonator, inphase_ua=0.0, niceness=0):
     """One conversion to READY, started from the resonator's steady state at the code's frequency."""
-    text = simulate(corner, stem, code, dly_code, resonator, swing, inphase_ua)
+    text = simulate(corner, stem, code, dly_code, resonator, swing, inphase_ua, niceness=niceness)
     level = corner.vdd / 2
     result = sum(int(printed(text, f"result{index}_level", stem) > level) << index for index in range(11))
     sign = int(printed(text, "sign_level", stem) > level)
@@ -373,8 +378,14 @@ def convert(corner, stem, code, dly_code, swing, resonator, inphase_ua=0.0):
     return reading
 
 
-def convert_all(corner, jobs, workers=3):
-    """Conversions side by side, each its own ngspice run on one thread; jobs maps a stem to convert's arguments."""
+def convert_all(corner, jobs, workers=3, lead=None):
+    """Conversions side by side, each its own ngspice run on one thread; jobs maps a stem to convert's arguments.
+
+    The lead conversion, the longest, keeps its priority and the others run niced, so that on a loaded machine
+    the lead, which sets the bench's time, is not slowed by its own shorter neighbours.
+    """
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {stem: pool.submit(convert, corner, stem, *arguments) for stem, arguments in jobs.items()}
+        futures = {stem: pool.submit(convert, corner, stem, *arguments,
+                                     niceness=0 if stem == lead or lead is None else BESIDE_LEAD)
+                   for stem, arguments in jobs.items()}
     return {stem: future.result() for stem, future in futures.items()}

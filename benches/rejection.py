@@ -54,7 +54,7 @@ def main():
     found = convert_all(corner, {
         "rejection_cp": (code, delay_code, swing, feedthrough, 0.0),
         "rejection_both": (code, delay_code, swing, feedthrough, INPHASE_UA),
-    })
+    }, lead="rejection_both")
     alone, both = found["rejection_cp"], found["rejection_both"]
     if alone.overflow or both.overflow:
         raise BenchError("a rejection conversion overflowed, so its reading is no measure")

@@ -294,7 +294,9 @@ The zero-cross latch costs most of a conversion at the peak
    idle readout with the strobe held on). A tolerance set with ngspice's option command after a stop did not reach
    the resumed run. At reltol=3e-4 the oscillator ran 0.026% fast with 0.04 ns of scatter against 1e-4, and
    the conversion 2% below the peak read +2 instead of +6 and the peak conversion at ff_cold -528 instead of
-   -555, so the conversions stay at 1e-4.
+   -555. A charge tolerance of 1e-13 C (chgtol, ngspice's default is 1e-14 C) cut the strobed latch's points
+   by three, but the oscillator then ran 0.12% fast and the conversion 2% below the peak read -1. The
+   conversions stay at reltol=1e-4 and the default charge tolerance.
 
 Start-up detector tripped early at ss_hot
    The DAC's start-up follower (MSU) was turned off by a 4/0.5 um detector (MSD) that took its 1 uA pull-up
