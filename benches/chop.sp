@@ -116,8 +116,9 @@ cchopb chopb 0 100f
 save v(vsw) v(chop)
 
 * record after about a period of settling
-* At a 2 ns largest step the oscillator's periods scatter by 1.5% at ff_cold, so the largest step is 1 ns.
-tran 1n 1.45u 0.3u 1n
+* At a 2 ns largest step the oscillator's periods scatter by 1.5% at ff_cold, and at 1 ns a turn now and then
+* sent Newton away for good in a mismatch sample, so the largest step is 0.7 ns.
+tran 1n 1.45u 0.3u 0.7n
 rusage all
 wrdata chop.txt v(vsw) v(chop)
 .endc

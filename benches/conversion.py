@@ -37,6 +37,9 @@ PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
 SEARCH_SPAN = 32
 IDLE_PERIODS = 3
+# Code nearest the bench resonator's 2.89 MHz at each corner in this deck (run 5 of the README), where the
+# search for it starts
+START_CODES = {"tt": 754, "ss_hot": 977, "ss_cold": 965, "ff_cold": 586}
 # Niceness of the shorter conversions that run beside a bench's longest one
 BESIDE_LEAD = 5
 
@@ -291,6 +294,8 @@ def find_codes(corner, dly_code, targets, resonator, square=False, workers=2, tr
     outside the pair, as at a corner far from the plan, the next pair is centred on the line's code.
     """
     centre = planned_code(targets[0])
+    if math.isclose(targets[0], Resonator().f0, rel_tol=1e-6):
+        centre = START_CODES.get(corner.name, centre)
     for _ in range(tries):
         first = min(max(centre - SEARCH_SPAN // 2, 0), 1023 - SEARCH_SPAN)
         codes = (first, first + SEARCH_SPAN)

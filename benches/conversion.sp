@@ -60,7 +60,7 @@ alogic [d_clk d_rst_n d_start d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_
 + d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_t62 d_t61 d_t60 d_t59 d_t58 d_t57 d_t56 d_t55 d_t54 d_t53 d_t52 d_t51 d_t50 d_t49 d_t48 d_t47
 + d_t46 d_t45 d_t44 d_t43 d_t42 d_t41 d_t40 d_t39 d_t38 d_t37 d_t36 d_t35 d_t34 d_t33 d_t32
-+ d_strobe d_en d_rst_b d_dis d_pol d_b3 d_b2 d_b1 d_b0
++ d_zc_clk d_en d_rst_b d_dis d_pol d_b3 d_b2 d_b1 d_b0
 + d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_sign d_ovf d_ready]
 + null logic
 .model logic d_cosim simulation="ivlng" sim_args=["readout.vvp"] delay=1e-12
@@ -68,20 +68,21 @@ alogic_out [d_t31 d_t30 d_t29 d_t28 d_t27 d_t26 d_t25 d_t24 d_t23 d_t22 d_t21 d_
 + d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_t62 d_t61 d_t60 d_t59 d_t58 d_t57 d_t56 d_t55 d_t54 d_t53 d_t52 d_t51 d_t50 d_t49 d_t48 d_t47
 + d_t46 d_t45 d_t44 d_t43 d_t42 d_t41 d_t40 d_t39 d_t38 d_t37 d_t36 d_t35 d_t34 d_t33 d_t32
-+ d_strobe d_en d_rst_b d_dis d_pol d_b3 d_b2 d_b1 d_b0
++ d_zc_clk d_en d_rst_b d_dis d_pol d_b3 d_b2 d_b1 d_b0
 + d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_sign d_ovf d_ready]
 + [l_t31 l_t30 l_t29 l_t28 l_t27 l_t26 l_t25 l_t24 l_t23 l_t22 l_t21 l_t20 l_t19 l_t18 l_t17 l_t16
 + l_t15 l_t14 l_t13 l_t12 l_t11 l_t10 l_t9 l_t8 l_t7 l_t6 l_t5 l_t4 l_t3 l_t2 l_t1 l_t0
 + l_t62 l_t61 l_t60 l_t59 l_t58 l_t57 l_t56 l_t55 l_t54 l_t53 l_t52 l_t51 l_t50 l_t49 l_t48 l_t47
 + l_t46 l_t45 l_t44 l_t43 l_t42 l_t41 l_t40 l_t39 l_t38 l_t37 l_t36 l_t35 l_t34 l_t33 l_t32
-+ strobe en_d rst_b_d dis_d pol_d l_b3 l_b2 l_b1 l_b0
++ zc_clk_d en_d rst_b_d dis_d pol_d l_b3 l_b2 l_b1 l_b0
 + result10 result9 result8 result7 result6 result5 result4 result3 result2 result1 result0 sign ovf ready]
 + logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* zero-cross strobe, the bench clock gated in the kit's cells
-xgate_zc zc_clk_b clk strobe vdd 0 sg13g2_nand2_1
-xdrive_zc_clk zc_clk zc_clk_b vdd 0 sg13g2_inv_2
+* zero-cross strobe from the logic's clock gate
+* Each bridge edge is a breakpoint, so the time step is small where a strobe starts. Gated from the sine clock
+* in the kit's cells instead, a step could span a whole strobe edge and send Newton away (see the design notes).
+xdrive_zc_clk zc_clk zc_clk_d vdd 0 sg13g2_buf_2
 
 * output drivers of the switch controls
 xdrive_rst rst rst_b_d vdd 0 sg13g2_inv_2

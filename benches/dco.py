@@ -28,8 +28,9 @@ START_VSW = 0.53
 PERIOD_LEVEL = 0.70
 
 # At a 2 ns largest step the periods at ff_cold scattered by 1.5% from one cycle to the next, while 1 ns
-# agreed with 0.5 ns within 1e-4, so the largest step is 1 ns.
-MAX_STEP = 1e-9
+# agreed with 0.5 ns within 1e-4. At 1 ns a turn now and then sent Newton away for good (a mismatch sample at
+# code 170), so the runs take 0.7 ns, and a run that stops anyway is run again at 0.5 ns.
+MAX_STEPS = (0.7e-9, 0.5e-9)
 PRINT_STEP = 1e-9
 
 # The turn spike lasts a few nanoseconds. Against a 0.25 ns largest step it read 17% low at 1 ns and 1.4% low
@@ -103,8 +104,11 @@ def sweep_codes():
     return 16 * (index % 64) + index // 64
 
 
-def run(stem, text):
-    """Run one deck in the corner's folder and return its log, failing on any ngspice error."""
+def run(stem, text, may_collapse=False):
+    """Run one deck in the corner's folder and return its log, failing on any ngspice error.
+
+    With may_collapse, a run whose time step collapsed returns None instead, so that it can be run again.
+    """
     path = WORKDIR / f"{stem}.sp"
     path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -112,6 +116,8 @@ def run(stem, text):
                             stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (WORKDIR / f"{stem}.log").write_text(log)
+    if may_collapse and re.search(r"(?im)^.*timestep too small.*$", log):
+        return None
     found = re.search(r"(?im)^.*timestep too small.*$|^\s*error\b.*$|^.*simulation\(s\) aborted.*$", log)
     if result.returncode != 0 or found:
         fail(f"simulation {stem} failed ({found[0].strip() if found else 'exit ' + str(result.returncode)}), see {stem}.log")
@@ -145,7 +151,7 @@ def planned_period(current):
     return PLAN_CHARGE / current + PLAN_TURNS
 
 
-def transient_deck(currents):
+def transient_deck(currents, max_step):
     """Every transient code in one ngspice run: the code source is altered and the oscillator restarts from the same state."""
     order = sorted(TRANSIENT_CODES, key=lambda code: (code == SWING_CODE, -code))
     first = order[0]
@@ -174,7 +180,7 @@ def transient_deck(currents):
             lines.append("save v(xload.vin) v(xload.vret)")
         lines += [f"alter vcode dc = {code}",
                   f"let stop = {stop:.6e} * ratio",
-                  f"tran {PRINT_STEP:.3g} $&stop 0 {SPIKE_STEP if code == SWING_CODE else MAX_STEP:.3g}",
+                  f"tran {PRINT_STEP:.3g} $&stop 0 {min(SPIKE_STEP, max_step) if code == SWING_CODE else max_step:.3g}",
                   "rusage all"]
         if code == SWING_CODE:
             lines.append(f"wrdata period_{code}.txt v(vsw) v(xload.vin,xload.vret)")
@@ -194,7 +200,12 @@ def main():
     if np.any(np.diff(currents) <= 0):
         print("DAC current is not monotonic", flush=True)
 
-    run("periods", transient_deck(currents))
+    for attempt, max_step in enumerate(MAX_STEPS):
+        last = attempt == len(MAX_STEPS) - 1
+        if run("periods", transient_deck(currents, max_step), may_collapse=not last) is not None:
+            break
+        print(f"periods: the time step collapsed at a {max_step * 1e9:.1f} ns largest step, so the run is "
+              f"repeated at {MAX_STEPS[attempt + 1] * 1e9:.1f} ns", flush=True)
 
     periods = {}
     for code in TRANSIENT_CODES:

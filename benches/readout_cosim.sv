@@ -16,11 +16,6 @@ module readout_cosim (
     wire reset;
     assign OUT[20] = ~reset;
 
-    // Give the bench the clock gate's latched enable in place of ZC_CLK. The bench gates its own clock with
-    // it in the kit's cells, so the strobe's edges come from the clock source and not from a bridge, whose
-    // every edge is a pair of breakpoints.
-    assign OUT[22] = control.strobe_gate;
-
     readout_ctrl control (
         .CLK(IN[24]),
         .RST_N(IN[23]),
@@ -29,7 +24,7 @@ module readout_cosim (
         .SETTLE(IN[11:2]),
         .CHOP(IN[1]),
         .ZC(IN[0]),
-        .ZC_CLK(),
+        .ZC_CLK(OUT[22]),
         .EN(OUT[21]),
         .RST(reset),
         .DIS(OUT[19]),

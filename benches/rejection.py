@@ -10,7 +10,8 @@ from shuri import measure
 from shuri.resonator import Coupling, Resonator
 
 SQUARE_UV = 360.0
-INPHASE_UA = 0.05
+# About 90 codes at tt, well above a code and a short discharge
+INPHASE_UA = 0.025
 
 
 def series_to_cp(series, plate=Coupling().plate):

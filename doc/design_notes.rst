@@ -239,13 +239,23 @@ Time step collapse at sharp edges
    gear's truncation control sets the step almost everywhere, and a run that stops is run again at 0.5, 0.6
    and 0.85 ns, with each stop printed.
 
+   In the first clean-clone run with gear (run 5 of the README) the peak conversions at tt and ss_hot and the
+   in-phase rejection conversion at ff_cold still stopped in the discharge, the peak at tt at 0.7 and at
+   0.5 ns. The strobe then came from the sine clock gated in the kit's cells, so nothing marked the instant
+   a strobe edge began, and a step could span it. With the strobe taken again from the logic's clock gate
+   through a bridge, every strobe edge begins at a breakpoint where ngspice restarts with a short step, and
+   the same deck passed at 0.7 and at 0.5 ns, reading -606 both times as run 5 did at 0.6 ns. It costs
+   108,520 time points against 96,738 (a discharge about 20% denser) and no reruns.
+
 Breakpoints of the logic's outputs set the discharge's time step
    Each edge of a bridge from the logic is a pair of breakpoints, and ngspice restarts the step at about 1 ps
    after each, so the zero-cross strobe cost about 40 time points a clock, 4,150 points per microsecond of
    discharge against 560 in the window at reltol=1e-3. The logic now gives the bench its clock gate's latched
    enable, and the bench gates its clock with the kit's NAND and inverter cells, so the strobe has no
    breakpoints. The latch alone, strobed that way, still takes about 50 points a clock at reltol=1e-4 against
-   15 at 1e-3, so the discharge sets the cost of a conversion at the peak.
+   15 at 1e-3, so the discharge sets the cost of a conversion at the peak. With gear the bridge's strobe came
+   back, because its breakpoints keep Newton from a runaway at the strobe's edges (see Time step collapse at
+   sharp edges).
 
 A code search that extrapolated too far
    At ff_cold the planned codes ran at 3.33 and 3.45 MHz, and the line through them put 2.89 MHz 120 codes

@@ -167,8 +167,8 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - blocks CI
      - A largest step set on purpose, a sine bench clock, the zero-cross strobe gated from the bench clock in
        the kit's cells instead of a bridge, a 200 ns reset, fewer DAC, CHOP delay and discharge devices. The
-       tolerance that the oscillator's accuracy needs (reltol=1e-4) costs more than these save, so a
-       conversion still takes 8 to 20 CPU-minutes.
+       tolerance that the oscillator's accuracy needs (reltol=1e-4) keeps a conversion off the peak near 3
+       CPU-minutes, while the zero-cross latch, strobed about 600 times, brings one at the peak to about 13.
      - the cost of each conversion is printed by the benches; figures in the README; listed in
        signoff/pending (conversion_time)
    * - V4
