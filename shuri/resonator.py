@@ -2,7 +2,7 @@
 
 import cmath
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 
 @dataclass(frozen=True)
@@ -101,24 +101,14 @@ def start_state(resonator, frequency, amplitude, coupling=Coupling(), count=25, 
     if phase is None:
         fundamental = branch_phasors(resonator, coupling, frequency, terms[0][1])
         phase = (math.pi / 2 - cmath.phase(fundamental["motional"])) % (2 * math.pi)
-    totals = dict.fromkeys(("motional", "inductor_voltage", "cm_voltage", "node_a", "node_b", "vin"), 0.0)
+
+    # Sine terms Im(b exp(j n (wt + phase))) are Re(-j b exp(j n phase) exp(j n wt)).
+    harmonics = [0j] * terms[-1][0]
     for order, peak in terms:
-        phasors = branch_phasors(resonator, coupling, order * frequency, peak)
-        turn = cmath.exp(1j * order * phase)
-        for name in totals:
-            totals[name] += (phasors[name] * turn).imag
+        harmonics[order - 1] = -1j * peak * cmath.exp(1j * order * phase)
+    state = periodic_start_state(resonator, frequency, harmonics, coupling)
     share = (phase / (2 * math.pi) + 0.25) % 1.0
-    return StartState(
-        phase=phase,
-        vsw=triangle_value(phase, amplitude),
-        rising=share < 0.5,
-        inductor_current=totals["motional"],
-        inductor_voltage=totals["inductor_voltage"],
-        cm_voltage=totals["cm_voltage"],
-        node_a=totals["node_a"],
-        node_b=totals["node_b"],
-        vin=totals["vin"],
-    )
+    return replace(state, phase=phase, vsw=triangle_value(phase, amplitude), rising=share < 0.5)
 
 
 def periodic_start_state(resonator, frequency, harmonics, coupling=Coupling()):
