@@ -10,8 +10,9 @@ from shuri import measure
 from shuri.resonator import Coupling, Resonator
 
 SQUARE_UV = 360.0
-# About 90 codes at tt, well above a code and a short discharge
-INPHASE_UA = 0.025
+# The turn spikes add up to about 0.5 uV to the in-phase square's demodulated figure, so the square is kept
+# at about 6 uV (-178 codes at tt).
+INPHASE_UA = 0.05
 
 
 def series_to_cp(series, plate=Coupling().plate):

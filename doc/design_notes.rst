@@ -328,3 +328,10 @@ Both steering switches off at each turn
    the swing grew from 0.635 to 0.639 V, which the slow corners' range cannot afford, so that candidate is not
    in the design. What remains comes from ps and ns themselves, which move by 0.12 to 0.2 V between their two
    states, so the fix at the cause is to hold both at one potential in either state. Not mended.
+
+Turn spikes in the in-phase square's figure
+   Halving the rejection bench's in-phase square to 0.025 uA halved its codes at every corner (-178 to -90
+   at tt, run 5 against run 6 of the README), while its demodulated figure across RREAD fell only from 6.04
+   to 3.29 uV at tt and from 4.25 to 1.87 uV at ff_cold. The turn spikes, demodulated against VSW, add
+   between -0.5 and +0.5 uV to that figure, so the rejection read within 1.2 dB of the full square's at every
+   corner. The square is back at 0.05 uA, where that error is half as large.

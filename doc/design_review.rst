@@ -148,10 +148,11 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - blocks rows
      - Two causes were separated on reruns of stopped decks. The trapezoidal rule stopped at a comparator's
        regeneration without a Newton runaway, and gear, which damps that ringing without damping the
-       resonator, now replaces it. With gear a step that spans a clock edge in the discharge can still send
-       Newton away, and the simulator restarts the transistors from the runaway iterate, which the deck
-       cannot mend. A conversion starts at a 0.7 ns largest step, a run that stops is run again at 0.5, 0.6
-       and 0.85 ns, and every stop is printed.
+       resonator, now replaces it. With gear a step that spans a fast edge can still send Newton away, and
+       the simulator restarts the transistors from the runaway iterate, which the deck cannot mend. The
+       zero-cross strobe comes from the logic's clock gate through a bridge, whose breakpoints start every
+       strobe edge with a short step. A conversion starts at a 0.7 ns largest step, a run that stops is run
+       again at 0.5, 0.6 and 0.85 ns, and every stop is printed (2 of 20 conversions in run 6).
      - chain and rejection benches at every corner in CI; listed in signoff/pending (step_collapse)
    * - V2
      - rshunt=1e9 in the conversion deck damped the bench resonator to a few percent of its current within
@@ -187,9 +188,11 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
    * - V6
      - CI took 249 CPU-minutes with no conversion.
      - blocks landing
-     - Cheaper oscillator benches (dco, chop, startup); the conversions at four corners add more than that
-       saves.
-     - CI's CPU and wall time, measured on a clean clone, in the README; listed in signoff/pending (ci_time)
+     - Cheaper oscillator benches (dco, chop, startup), a code search that starts at each corner's own code,
+       the shorter conversions niced beside the longest, and the zero-cross strobe from the logic's clock gate,
+       which ended most reruns. Run 6 took 154.6 CPU-minutes and 20 minutes on 8 cores with the chain and
+       rejection benches at every corner.
+     - CI's CPU and wall time, measured on a clean clone, in the README
    * - V7
      - Leaf schematics are written by a generator and cannot be read as drawings.
      - style

@@ -22,58 +22,63 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 2` is the clean-clone `.ci/run` of 21 December 2026 on commit d1da1eb, which ran every bench at the four corners of the specification. `run 4` is the clean-clone `.ci/run` on commit 5d35394, which tries the two smaller largest steps: it ended SIGNOFF OPEN with 20 of 34 specification items met and reproduced the figures of runs 2 and 3, among them peak_code_typical (555 codes), power (1.299 mW) and quadrature_rejection (43.17 to 77.87 dB) as met rows. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 6` is the clean-clone `.ci/run` of 21 December 2026 on commit b38b8ef, which ran every bench at the four corners of the specification, the chain and rejection benches included. It ended SIGNOFF OPEN with 25 of 34 specification items met. `run 7` is the clean-clone `.ci/run` on the commit that carries this README (see the cost section). The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency, code 0 (dco.f_low_mhz) | at most 1.3 MHz | 1.081 | 0.944 | 0.927 | 1.251 | met |
-| Highest frequency, code 1023 (dco.f_high_mhz) | at least 2.89 MHz | 3.477 | 2.945 | 2.979 | 4.039 | met |
-| Smallest step (dco.step_min_khz) | at least 0 kHz | 2.25 | 1.82 | 1.91 | 2.63 | met |
-| Largest step (dco.step_max_khz) | at most 3 kHz | 2.43 | 2.10 | 2.10 | 2.82 | met |
-| dco rows under mismatch, 10 samples at tt | as above | 1.043 to 1.105 MHz at code 0, 3.373 to 3.536 MHz at code 1023, steps 1.99 to 2.73 kHz | | | | met |
+| Lowest frequency, code 0 (dco.f_low_mhz) | at most 1.3 MHz | 1.081 | 0.944 | 0.927 | 1.250 | met |
+| Highest frequency, code 1023 (dco.f_high_mhz) | at least 2.89 MHz | 3.568 | 3.016 | 3.057 | 4.144 | met |
+| Smallest step (dco.step_min_khz) | at least 0 kHz | 2.33 | 1.88 | 1.98 | 2.73 | met |
+| Largest step (dco.step_max_khz) | at most 3 kHz | 2.53 | 2.18 | 2.18 | 2.93 | met |
+| dco rows under mismatch, 10 samples at tt | as above | 1.042 to 1.104 MHz at code 0, 3.459 to 3.630 MHz at code 1023, steps 2.07 to 2.83 kHz | | | | met |
 | Input-referred noise, .noise estimate without folding (noise.input_nv) | at most 4 nV/rtHz | 2.46 | 3.60 | 2.00 | 1.79 | met |
 | Integrator differential phase margin (loop.pm_deg) | at least 55 deg | 75.4 | 76.0 | 81.9 | 74.0 | met |
 | Lowest common-mode phase margin of the core (loop.cm_pm_deg) | at least 45 deg | 67.0 | 68.3 | 69.5 | 64.6 | met |
-| VSW amplifier phase margin, own row (vsw_loop.pm_deg) | at least 45 deg | 50.1 | 53.4 | 54.6 | 47.6 | met |
-| VSW swing, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.618 | 0.634 | 0.626 | 0.611 | not met at ss_hot |
-| Spike across RREAD at a turn over the CP square, own row (dco.spike_ratio) | at most 1 | 7.3 | 5.4 | 10.6 | 6.6 | not met |
-| Oscillator start-up (startup.start_us) | at most 5 us | 4.17 | no figure | 4.43 | 2.68 | not met at ss_hot |
-| CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.605, 6 samples outside | | | | not met |
-| Quadrature rejection (rejection.rejection_db) | at least 38 dB | 67.2 | 43.2 | 77.9 (run 3) | 65.7 | met |
-| CP square alone, residue at the held delay code (rejection.residue_code) | | +5 | +46 | -2 | -7 | |
-| Peak code at tt (chain.peak_code) | 540 to 660 | 555 (reads -555, run 3) | no figure | no figure | no figure | met at tt; peak_code pending at the other corners |
-| Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.30 (run 3) | | | | met |
-| Peak contrast (chain.contrast_db) | at least 10 dB | 39.3 (runs 2 and 3) | no figure | no figure | no figure | not met where no figure |
-| Codes 2% below and above the peak (chain) | | +6, -4 | | | -3, -12 | |
+| VSW amplifier phase margin, own row (vsw_loop.pm_deg) | at least 45 deg | 50.2 | 53.4 | 54.6 | 47.6 | met |
+| Oscillator start-up (startup.start_us) | at most 5 us | 1.01 | 2.24 | 2.86 | 0.68 | met |
+| VSW swing, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.619 | 0.635 | 0.626 | 0.611 | not met at ss_hot |
+| Spike across RREAD at a turn over the CP square, own row (dco.spike_ratio) | at most 1 | 7.3 | 5.4 | 10.5 | 6.6 | not met |
+| CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.593, 6 samples outside | | | | not met |
+| Peak contrast (chain.contrast_db) | at least 10 dB | 41.7 | 18.2 | 38.9 | 35.0 | met |
+| Peak code (chain.peak_code) | 300 to 1500 | 607 | 497 | 796 | 618 | met |
+| Peak code at tt (chain.peak_code) | 540 to 660 | 607 (reads -607) | | | | met |
+| Codes 2% below and above the peak (chain) | | +5, -4 | +61, +55 | -2, -9 | -3, -11 | |
+| Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.30 | | | | met |
+| Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0020 | 0.0021 | 0.0017 | 0.0014 | met |
+| Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.72 | 0.73 | 0.30 | 0.57 | met |
+| Quadrature rejection (rejection.rejection_db) | at least 38 dB | 67.8 | 43.7 | 77.4 | 65.6 | met |
+| CP square alone, residue at the held delay code (rejection.residue_code) | | +4 | +46 | -2 | -9 | |
 
-`run 3` is the conversions of run 2 that had stopped at all three largest steps then tried, run again from the same decks at a 0.6 ns and a 0.5 ns largest step, which the bench now tries next. At tt the peak conversion read -555 at both steps, and the in-phase rejection conversion at ss_cold read -228 at both, while the peak conversion at ff_cold stopped at both. The rejection figures at the other corners are printed by the rejection bench in run 2. There signoff voided the bench's runs at tt, ss_hot and ff_cold, because the bench's report of a rerun quoted ngspice's "Timestep too small"; the report now says it in other words, and the conversions themselves are unchanged. The CP residue stays within 46 codes at every corner with the delay code held from tt, against about 160 codes for 38 dB.
+The rejection figures above are from the in-phase square of 0.025 uA that run 6 used. Run 5 (commit 5084155), with the 0.05 uA square that the bench now uses again, read 68.5, 43.6, 78.2 and 64.5 dB (see the design notes on the spikes in the in-phase figure).
 
-At ss_hot and ss_cold the chain bench does not convert: 2% above 2.89 MHz lies beyond code 1023 there (the line through the searched codes puts it at codes 1048 and 1034), although code 1023 meets dco_high at 2.945 and 2.979 MHz. The conversion bench drives VRH and VRL through 10 ohm, where the dco bench uses 1 kohm, and code 1023 then runs at 2.904 MHz at ss_hot. The DAC's range must grow by about 2% at the slow corners.
+The quadrature rejection stretch row (46 dB) misses at ss_hot, where the CP square alone leaves +46 codes with the delay code held from tt. The same residue sets the codes 2% off the peak there (+61 and +55), so ss_hot has the lowest contrast, 18.2 dB against 10.
 
-Every conversion holds its oscillator within 0.005% from the first four periods of the window to the last four (rows conversion_drift and rejection_drift), and ran at 2.8323, 2.8888 and 2.9482 MHz in the window at tt for targets of 2.8322, 2.89 and 2.9478 MHz. Two percent off the peak, the motional current's fundamental comes out 7% under (below) and 7% over (above) its phasor at the window's frequency and VSW's fundamental, against the 5% of the own row motional_amplitude, which is pending until the start state is understood.
+The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners: the search puts it at code 1008 at ss_hot and 994 at ss_cold. The price is the step at ff_cold, 2.93 kHz against 3.
 
-The peak code at tt sits 15 codes above its lower limit of 540, so a code search that lands half a step off the resonance (about 6% of the reading) would miss it. The peak conversion at tt (run 3, 0.6 ns largest step) holds VSW, CHOP and the motional current steady from the start. The motional current's fundamental over the window is 1.2% above its phasor, and the period drifts by 0.0007% through the window. VOD falls by about 75 mV over the window and the discharge brings it back to zero in 555 clocks:
+Every conversion holds its oscillator within 0.003% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 0.8% of its phasor at every corner, 2% off the peak as well.
+
+The peak conversion at tt (run 6) holds VSW, CHOP and the motional current steady from the start, and the period drifts by 0.0020% through the window. VOD falls by about 82 mV over the window and the discharge brings it back to zero in 607 clocks:
 
 ![Peak conversion at tt](doc/peak_conversion.png)
 
-The demodulated input says the same within about 6%. Demodulated with CHOP over the window, VIN - VRET reads +1.75 uV at the peak and -14.8 uV for the CP square alone, whose figure is set by the spikes at the turns, so the motional part is about 16.5 uV. The in-phase square of the rejection bench gives 31.8 codes a microvolt at tt (-178 codes for 5.6 uV), which predicts about 525 codes for the motional part against the 560 measured (-555 less the CP residue of +5).
+Demodulated with CHOP over the window, VIN - VRET reads +3.45 uV at the peak and -14.80 uV for the CP square alone, whose figure is set by the spikes at the turns, so the motional part is about 18.3 uV. The in-phase square of the rejection bench gives about 29.5 codes a microvolt at tt (-178 codes for 6.04 uV in run 5), which predicts about 540 codes for the motional part against the 611 measured (-607 less the CP residue of +4), 12% apart. The in-phase figure carries up to 0.5 uV of the turn spikes, about 8%, and the rest of the gap is not explained yet.
 
 ## Cost of a conversion
 
-A conversion runs the whole readout and the co-simulated logic from the resonator's steady state to READY at reltol=1e-4, with the trapezoidal method and a 1 ns largest step. A looser tolerance or a larger step moves the oscillator's period by about 1.2% and scatters it from one period to the next, which the resonance's 0.14% half bandwidth cannot take (see the design notes). The figures below are from ngspice's `rusage all` in run 2, where about 20 simulations shared 8 cores, so the CPU times are inflated against an idle core (the same 1 us on an idle core at a 2 ns step took 34 s).
+A conversion runs the whole readout and the co-simulated logic from the resonator's steady state to READY at reltol=1e-4, with gear's second order rule and a 0.7 ns largest step. A looser tolerance moves the oscillator's period, which the resonance's 0.14% half bandwidth cannot take, and the trapezoidal rule stopped at comparator edges (see the design notes). The figures below are from ngspice's `rusage all`.
 
 | Run | Time points | Iterations | CPU |
 |---|---|---|---|
-| floor: the idle readout for 1 us with the bench clock, tt | 2,120 | 8,136 | 91 s, 74 s of it device load |
-| code search, idle readout for 1.25 us | 2,400 to 2,800 | 9,500 to 11,500 | 100 to 145 s |
-| conversion 2% off the peak, READY at 7.5 us | 17,000 to 18,500 | 69,000 to 76,000 | 470 to 630 s |
-| conversion at the peak, READY at 12.3 us, 0.6 ns largest step (run 3, four runs on 8 cores) | 69,144 | 305,629 | 821 s, 719 s of it device load |
+| floor: the idle readout for 1 us with the bench clock, tt, one run on a lightly loaded machine | 2,715 | 9,238 | 19 s, 17 s of it device load |
+| code search, idle readout for 1.25 us (run 6) | 3,360 to 3,930 | 11,400 to 13,800 | |
+| conversion 2% off the peak, READY at 7.5 us (run 6) | 24,000 to 29,000 | 84,000 to 96,000 | 176 to 180 s for the same conversions at tt run alone on a lightly loaded machine |
+| conversion at the peak, tt, READY at 12.9 us (run 6) | 108,874 | 378,045 | 747 s for run 6's deck at tt run alone on a lightly loaded machine |
 
-The aim of 3 CPU-minutes a conversion is not met. Through the window a conversion costs about what the floor does, set by the oscillator's turns and the CHOP path at this tolerance. In the discharge the zero-cross latch is strobed every clock, and each strobe costs about 50 time points, so a conversion at the peak costs about twice one off it.
+Through the window a conversion costs about what the floor does, about 2,400 points a microsecond. In the discharge the zero-cross latch is strobed every clock and each strobe costs about 100 points, so a conversion at the peak costs about four times one off it. The aim of 3 CPU-minutes a conversion is met off the peak and not at it (pending row conversion_time).
 
-About half of the conversions stop once with a collapsed time step (see the design notes), and the bench runs them again with a smaller largest step. In run 2 three conversions stopped at all three largest steps then tried: the peak conversions at tt and ff_cold and the in-phase rejection conversion at ss_cold. Two smaller steps, 0.6 and 0.5 ns, now follow.
+A conversion can still stop with a collapsed time step, and the bench then runs it again at a 0.5 ns largest step and prints the stop. In run 6 two of the twenty conversions stopped once, both at ff_cold and inside the window (the peak and the one 2% below), and both read at 0.5 ns.
 
-Run 4 took 39 minutes 58 seconds of wall time and 201 CPU-minutes (user and system time of `.ci/run`) on 8 cores, with every rerun of a collapsed conversion but without the chain's conversions at ss_hot and ss_cold, which the chain bench does not start. Run 2, with three largest steps, took 34 minutes 41 seconds and 205 CPU-minutes. The budget is 200 CPU-minutes and 30 minutes, so CI does not fit on a 2-core machine yet (pending row ci_time).
+Run 6 took 20 minutes 19 seconds of wall time and 154.6 CPU-minutes (user and system time of `.ci/run`) on 8 cores, with both reruns, against a budget of 30 minutes and 200 CPU-minutes, so CI fits on a 2-core machine (about 77 minutes with two jobs). Run 5, with the zero-cross strobe gated in the kit's cells and four reruns, took 29 minutes 22 seconds and 203.8 CPU-minutes and ended SIGNOFF FAIL, because one dco and one chop mismatch run stopped with a collapsed step at a turn. Those benches now run at 0.7 ns, and the dco bench reruns a stopped run at 0.5 ns.
 
 ## Using it
 
