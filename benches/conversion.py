@@ -247,7 +247,7 @@ def record(corner, stem):
 
 
 def settled_swing(time, vsw, after, start):
-    """Frequency, swing and harmonics of VSW over whole periods after the given time, from a start at start.
+    """Frequency, swing and harmonics of VSW over whole periods after the given time, in a run started at start.
 
     The harmonics are referred to t = 0, so that a run started from the same VSW finds the resonator in step
     with the oscillator's own phase, start-up lag included.

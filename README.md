@@ -57,6 +57,8 @@ The DAC's unit current is 4% above its first cut, so that the conversion 2% abov
 
 Every conversion holds its oscillator within 0.003% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 0.8% of its phasor at every corner, 2% off the peak as well.
 
+`make readout` on commit 2f875f7 printed a peak code of -607, -4 at 2% above the peak and a contrast of 43.6 dB, the same conversions as run 6's at tt.
+
 The peak conversion at tt (run 6) holds VSW, CHOP and the motional current steady from the start, and the period drifts by 0.0020% through the window. VOD falls by about 82 mV over the window and the discharge brings it back to zero in 607 clocks:
 
 ![Peak conversion at tt](doc/peak_conversion.png)
