@@ -22,7 +22,7 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 6` is the clean-clone `.ci/run` of 21 December 2026 on commit b38b8ef, which ran every bench at the four corners of the specification, the chain and rejection benches included. It ended SIGNOFF OPEN with 25 of 34 specification items met. `run 7` is the clean-clone `.ci/run` on the commit that carries this README (see the cost section). The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 6` is the clean-clone `.ci/run` of 21 December 2026 on commit b38b8ef, which ran every bench at the four corners of the specification, the chain and rejection benches included. It ended SIGNOFF OPEN with 25 of 34 specification items met. `run 7` is the clean-clone `.ci/run` on commit 12aed4e, which differs from run 6 in the rejection bench's in-phase square, and it also ended SIGNOFF OPEN with 25 of 34 items met. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -46,10 +46,10 @@ Every block is transistors on the schematic and nothing is drawn yet, so every f
 | Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.30 | | | | met |
 | Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0020 | 0.0021 | 0.0017 | 0.0014 | met |
 | Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.72 | 0.73 | 0.30 | 0.57 | met |
-| Quadrature rejection (rejection.rejection_db) | at least 38 dB | 67.8 | 43.7 | 77.4 | 65.6 | met |
+| Quadrature rejection (rejection.rejection_db), run 7 | at least 38 dB | 68.4 | 43.7 | 78.3 | 65.9 | met |
 | CP square alone, residue at the held delay code (rejection.residue_code) | | +4 | +46 | -2 | -9 | |
 
-The rejection figures above are from the in-phase square of 0.025 uA that run 6 used. Run 5 (commit 5084155), with the 0.05 uA square that the bench now uses again, read 68.5, 43.6, 78.2 and 64.5 dB (see the design notes on the spikes in the in-phase figure).
+Run 7 read every other figure of the table exactly as run 6 did. Its rejection figures come from the in-phase square of 0.05 uA, which the bench uses again after run 6 had tried 0.025 uA and read 67.8, 43.7, 77.4 and 65.6 dB (see the design notes on the spikes in the in-phase figure).
 
 The quadrature rejection stretch row (46 dB) misses at ss_hot, where the CP square alone leaves +46 codes with the delay code held from tt. The same residue sets the codes 2% off the peak there (+61 and +55), so ss_hot has the lowest contrast, 18.2 dB against 10.
 
@@ -80,7 +80,7 @@ Through the window a conversion costs about what the floor does, about 2,400 poi
 
 A conversion can still stop with a collapsed time step, and the bench then runs it again at a 0.5 ns largest step and prints the stop. In run 6 two of the twenty conversions stopped once, both at ff_cold and inside the window (the peak and the one 2% below), and both read at 0.5 ns.
 
-Run 6 took 20 minutes 19 seconds of wall time and 154.6 CPU-minutes (user and system time of `.ci/run`) on 8 cores, with both reruns, against a budget of 30 minutes and 200 CPU-minutes, so CI fits on a 2-core machine (about 77 minutes with two jobs). Run 5, with the zero-cross strobe gated in the kit's cells and four reruns, took 29 minutes 22 seconds and 203.8 CPU-minutes and ended SIGNOFF FAIL, because one dco and one chop mismatch run stopped with a collapsed step at a turn. Those benches now run at 0.7 ns, and the dco bench reruns a stopped run at 0.5 ns.
+Run 6 took 20 minutes 19 seconds of wall time and 154.6 CPU-minutes (user and system time of `.ci/run`) on 8 cores, with both reruns, against a budget of 30 minutes and 200 CPU-minutes, so CI fits on a 2-core machine (about 77 minutes with two jobs). Run 7 shared the machine with up to ten simulations of an oscillator study, so its 35 minutes 19 seconds and 248.9 CPU-minutes measure that load and not CI; its own two reruns were those of run 6. Run 5, with the zero-cross strobe gated in the kit's cells and four reruns, took 29 minutes 22 seconds and 203.8 CPU-minutes and ended SIGNOFF FAIL, because one dco and one chop mismatch run stopped with a collapsed step at a turn. Those benches now run at 0.7 ns, and the dco bench reruns a stopped run at 0.5 ns.
 
 ## Using it
 
