@@ -108,7 +108,7 @@ cchopb chopb 0 100f
 * oscillator state at t = 0
 * VSW starts at the mid-level on the rising slope, so that the operating point loads VRH as the running
 * triangle does on average. The ramp sinks from VG, and the comparators and the latch match that slope.
-.ic v(vsw)=0.53 v(xosc.vg)=0.375 v(xosc.xamp.o1)=0.35
+.ic v(vsw)=0.53 v(xosc.vg)=0.375 v(xosc.feed)=0.35
 .ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0
 .ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
 

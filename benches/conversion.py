@@ -24,8 +24,10 @@ SPICE = ROOT / "design" / "spice"
 TRIM = SPICE / "chop_trim.spice"
 LOGIC_SOURCES = [ROOT / "benches" / "readout_cosim.sv", ROOT / "rtl" / "readout_ctrl.sv"]
 PLATE_DC = 0.5
-# Largest steps of the first run and of its reruns, for a run that stops with a collapsed time step
+# Largest steps of the first run and of its reruns, for a run that stops with a collapsed time step. At
+# ff_cold, where the edges are fastest, conversions stopped inside the window at 0.7 ns and passed at 0.5 ns.
 LARGEST_STEPS = (0.7e-9, 0.5e-9, 0.6e-9, 0.85e-9)
+FAST_CORNER_STEPS = {"ff_cold": (0.5e-9, 0.6e-9, 0.7e-9, 0.85e-9)}
 STOP_TIME = 40e-6
 START_PHASE = math.pi / 4
 HARMONICS = 25
@@ -224,14 +226,15 @@ def simulate(corner, stem, *deck, niceness=0, **options):
     that moves with the largest step. Each stop is reported, and a figure only ever comes from a run that
     reached its end.
     """
-    for attempt, largest_step in enumerate(LARGEST_STEPS):
+    steps = FAST_CORNER_STEPS.get(corner.name, LARGEST_STEPS)
+    for attempt, largest_step in enumerate(steps):
         write_deck(corner, stem, *deck, largest_step=largest_step, **options)
         try:
             return run_spice(corner, stem, niceness)
         except StepCollapse as error:
-            if attempt == len(LARGEST_STEPS) - 1:
+            if attempt == len(steps) - 1:
                 raise
-            progress(f"{error}; run again with a {LARGEST_STEPS[attempt + 1] * 1e9:.1f} ns largest step")
+            progress(f"{error}; run again with a {steps[attempt + 1] * 1e9:.1f} ns largest step")
 
 
 def printed(text, name, stem):

@@ -193,7 +193,7 @@ binphase vret vin i = {inphase_ua * 1e-6} * tanh((v(vsw) - {vsw_middle}) / 0.004
 
 * start state
 .ic v(vsw)={vsw_start} v(pa)={plate_a} v(pb)={plate_b}
-.ic v(xshuri.xosc.vg)={0.22 + 0.25 * (0.84 - 0.22)} v(xshuri.xosc.xamp.o1)=0.45
+.ic v(xshuri.xosc.vg)={0.22 + 0.25 * (0.84 - 0.22)} v(xshuri.xosc.feed)=0.45
 .ic v(xshuri.xosc.xlatch.qi)={rising ? 0 : vdd} v(xshuri.xosc.xlatch.qbi)={rising ? vdd : 0}
 .ic v(xshuri.xdis.do_q)=0 v(xshuri.xdis.do_q_b)={vdd}
 .nodeset v(xshuri.xosc.vbn)=0.47 v(xshuri.xosc.idac)=0.64 v(xshuri.xosc.xdac.ref)=0.41

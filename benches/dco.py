@@ -134,7 +134,7 @@ def dac_currents():
             f"vdd vdd 0 {VDD}", REFERENCES, "vindex index 0 0", *sweep_decoder(),
             f"xdac vdd 0 ibias {THERM} {BIN} out dco_dac",
             "vmeas idac out 0",
-            "xramp vdd 0 idac q qb vg vsw osc_ramp", "vq q 0 0", f"vqb qb 0 {VDD}",
+            "xramp vdd 0 idac q qb vg vsw feed osc_ramp", "vfeed feed 0 0.35", "vq q 0 0", f"vqb qb 0 {VDD}",
             f"vg vg 0 {VIRTUAL_GROUND}", f"vsw vsw 0 {START_VSW}",
             ".control", "save i(vmeas)", f"dc vindex 0 {CODES - 1} 1", "rusage all", "wrdata dac.txt i(vmeas)",
             ".endc", ".end"]
@@ -167,7 +167,7 @@ def transient_deck(currents, max_step):
              "xload vsw resonator_load",
              "cchop chop 0 100f", "cchopb chopb 0 100f",
              "* start at the mid-level on the rising slope, ramp sinking from VG, comparators and latch to match",
-             f".ic v(vsw)={START_VSW} v(xosc.vg)={VIRTUAL_GROUND} v(xosc.xamp.o1)=0.35",
+             f".ic v(vsw)={START_VSW} v(xosc.vg)={VIRTUAL_GROUND} v(xosc.feed)=0.35",
              ".ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0",
              f".ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={VDD}",
              ".control", "save v(vsw)"]

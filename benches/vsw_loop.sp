@@ -92,10 +92,10 @@ xdac vdd 0 ibias
 + THERM[2] THERM[1] THERM[0]
 + BIN[3] BIN[2] BIN[1] BIN[0]
 + idac dco_dac
-xramp vdd 0 idac q qb vg vsw osc_ramp
+xramp vdd 0 idac q qb vg vsw feed osc_ramp
 
 * loop broken between the amplifier output and VSW
-xamp vdd 0 ibias vrh vrl vg aout vsw vmid vbn vswd vsw_amp
+xamp vdd 0 ibias vrh vrl vg aout vsw vmid vbn vswd feed vsw_amp
 vinj vsw aout dc 0 ac 0
 iinj 0 vsw dc 0 ac 0
 

@@ -325,9 +325,20 @@ Both steering switches off at each turn
    own NOR or NAND pair, which makes the new path before the old one breaks, with edges slowed to 0.5 to 1 ns,
    brought the spike to 1.05, 1.38, 1.33 and 1.34 times the CP square at tt, ss_hot, ss_cold and ff_cold (dco
    bench). The slowed drivers lengthen the turn at ss_hot, where code 1023 fell from 3.017 to 2.961 MHz and
-   the swing grew from 0.635 to 0.639 V, which the slow corners' range cannot afford, so that candidate is not
-   in the design. What remains comes from ps and ns themselves, which move by 0.12 to 0.2 V between their two
-   states, so the fix at the cause is to hold both at one potential in either state. Not mended.
+   the swing grew from 0.635 to 0.639 V, which the slow corners' range could not afford at first. What remains
+   comes from ps and ns themselves, which move by 0.12 to 0.2 V between their two states. The drivers are now
+   in the design together with the Miller feed of the next note, which gives ss_hot its range back.
+
+VG moved at every turn
+   The amplifier's first stage supplies C_C's current, C_C times VSW's slope, and that current changes sign at
+   each turn, so VG sat about 13 mV apart on the two slopes and moved by that much after every turn, which
+   added to the overshoot of both turns. osc_ramp now steers a copy of the ramp current, I/40 (about C_C over
+   C_T), into the first stage's output (the port FEED of vsw_amp), into it while VSW falls and out of it while
+   VSW rises. VG then sits at 0.368 V on both slopes (turn deck at tt), the swing's spread over the corners
+   fell from 24 to 21 mV, and the dco bench reads 0.6148, 0.6318, 0.6149 and 0.6110 V at tt, ss_hot, ss_cold
+   and ff_cold, with code 1023 at 3.042 MHz at ss_hot and a largest step of 2.942 kHz at ff_cold
+   (single-bench runs in a copy of the tree). Holding ps and ns at one potential was tried in six ways and
+   none was kept (see the turn spike's attempts).
 
 Turn spikes in the in-phase square's figure
    Halving the rejection bench's in-phase square to 0.025 uA halved its codes at every corner (-178 to -90

@@ -176,15 +176,16 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - A glitch of about 10 mV at each turn of VSW put spikes of +8.4 and -4 mV across RREAD against a
        0.35 mV square.
      - degrades a row
-     - The latch's outputs are current-starved to about 1 ns edges, which brings the spike to about 2.7 mV
-       at tt. The rest comes from the steering hand-over and is not mended (see the design notes).
+     - The steering switches are made before they are broken, from NOR and NAND drivers with slowed edges,
+       which brings the spike to 1.06 to 1.38 times the square. The rest comes from the ramp source and sink
+       nodes and stays pending after three recorded attempts.
      - own row turn_spike of the dco bench at every corner, pending
    * - V5
      - VSW swung 0.674 Vpp at tt against 0.62 Vpp.
      - wrong drive
-     - A phase lead on VSWD starts each turn early and an unequal divider lifts the low turn (see the design
-       notes).
-     - own row vsw_swing of the dco bench at every corner, pending at ss_hot
+     - A phase lead on VSWD starts each turn early, an unequal divider lifts the low turn, and a copy of the
+       ramp current feeds the amplifier's first stage, so VG no longer moves at a turn (see the design notes).
+     - own row vsw_swing of the dco bench at every corner
    * - V6
      - CI took 249 CPU-minutes with no conversion.
      - blocks landing

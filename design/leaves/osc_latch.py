@@ -31,17 +31,12 @@ DEVICES = [
     # output buffers
     pmos("MPQ1", "qn", "qi", "VDD", "VDD", w="1u", l="0.13u", reason="buffer"),
     nmos("MNQ1", "qn", "qi", "VSS", "VSS", w="0.5u", l="0.13u"),
-    pmos("MPQ2", "Q", "qn", "qp2", "VDD", w="2u", l="0.13u", reason="drives four switch gates"),
-    nmos("MNQ2", "Q", "qn", "qn2", "VSS", w="1u", l="0.13u"),
-    pmos("MPQS", "qp2", "VSS", "VDD", "VDD", w="1u", l="1u",
-         reason="starves Q to about 1 ns edges, so the ramp\nsteering changes over slowly and the turn\ndumps less charge into VSW"),
-    nmos("MNQS", "qn2", "VDD", "VSS", "VSS", w="0.4u", l="1u"),
+    pmos("MPQ2", "Q", "qn", "VDD", "VDD", w="2u", l="0.13u", reason="drives the ramp's gate drivers"),
+    nmos("MNQ2", "Q", "qn", "VSS", "VSS", w="1u", l="0.13u"),
     pmos("MPB1", "qbn", "qbi", "VDD", "VDD", w="1u", l="0.13u"),
     nmos("MNB1", "qbn", "qbi", "VSS", "VSS", w="0.5u", l="0.13u"),
-    pmos("MPB2", "QB", "qbn", "qbp2", "VDD", w="2u", l="0.13u"),
-    nmos("MNB2", "QB", "qbn", "qbn2", "VSS", w="1u", l="0.13u"),
-    pmos("MPBS", "qbp2", "VSS", "VDD", "VDD", w="1u", l="1u"),
-    nmos("MNBS", "qbn2", "VDD", "VSS", "VSS", w="0.4u", l="1u"),
+    pmos("MPB2", "QB", "qbn", "VDD", "VDD", w="2u", l="0.13u"),
+    nmos("MNB2", "QB", "qbn", "VSS", "VSS", w="1u", l="0.13u"),
 
     # wire loads
     wire_cap("Cw_m_qi", "m_qi", "VSS", "5f", reason="wire estimate, 5 fF a node"),

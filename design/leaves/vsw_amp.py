@@ -14,6 +14,7 @@ PORTS = [
     ("VMID", "out"),
     ("VBN", "out"),
     ("VSWD", "out"),
+    ("FEED", "inout"),
 ]
 
 NOTES = [
@@ -21,7 +22,8 @@ NOTES = [
     "OUT and VSW are joined one level up, so that a bench can break the loop\n"
     "VDD 1.08 to 1.32 V, about 80 uA\n"
     "VG common mode VRL + (VRH - VRL) / 4, VSW 0.21 to 0.85 V\n"
-    "loop 70 MHz and 52 degrees at typical with the plate load",
+    "loop 70 MHz and 52 degrees at typical with the plate load\n"
+    "FEED is the first stage output, where osc_ramp supplies C_C's current at each slope",
 ]
 
 DEVICES = [
@@ -40,14 +42,14 @@ DEVICES = [
     # two-stage amplifier
     pmos("MPT", "tail", "IBIAS", "VDD", "VDD", w="12u", l="2u", reason="tail 30 uA"),
     pmos("MPA", "o0", "VG", "tail", "tail", w="10u", l="0.5u", reason="input pair, gm1 sets the loop"),
-    pmos("MPB", "o1", "vcm", "tail", "tail", w="10u", l="0.5u"),
+    pmos("MPB", "FEED", "vcm", "tail", "tail", w="10u", l="0.5u"),
     nmos("MNA", "o0", "o0", "VSS", "VSS", w="1u", l="0.5u", reason="mirror load"),
-    nmos("MNB", "o1", "o0", "VSS", "VSS", w="1u", l="0.5u"),
-    nmos("MN2", "OUT", "o1", "VSS", "VSS", w="12u", l="0.25u",
+    nmos("MNB", "FEED", "o0", "VSS", "VSS", w="1u", l="0.5u"),
+    nmos("MN2", "OUT", "FEED", "VSS", "VSS", w="12u", l="0.25u",
          reason="gm2 1.2 mS, second pole above 150 MHz"),
     pmos("MP2", "OUT", "IBIAS", "VDD", "VDD", w="16u", l="2u", reason="sources 40 uA"),
     cap_cmim("CC", "OUT", "zc", w="13e-6", l="13e-6", reason="Miller, 0.25 pF sets 70 MHz"),
-    rppd("RZ", "zc", "o1", w="1e-6", l="4e-6", reason="zero nulling, 1 k"),
+    rppd("RZ", "zc", "FEED", w="1e-6", l="4e-6", reason="zero nulling, 1 k"),
 
     # VBN bias
     pmos("MPN", "VBN", "IBIAS", "VDD", "VDD", w="4u", l="2u", reason="10 uA for VBN"),

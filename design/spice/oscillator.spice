@@ -20,10 +20,10 @@ xdac VDD VSS IBIAS
 + THERM[2] THERM[1] THERM[0]
 + BIN[3] BIN[2] BIN[1] BIN[0]
 + idac dco_dac
-xramp VDD VSS idac q qb vg VSW osc_ramp
+xramp VDD VSS idac q qb vg VSW feed osc_ramp
 
 * integrator that drives VSW
-xamp VDD VSS IBIAS VRH VRL vg VSW VSW vmid vbn vswd vsw_amp
+xamp VDD VSS IBIAS VRH VRL vg VSW VSW vmid vbn vswd feed vsw_amp
 
 * window and mid-level comparators
 xhigh VDD VSS vbn vswd VRH set osc_comparator

@@ -10,3 +10,37 @@ Attempt 1: phase lead and unequal divider
    RD1, which lifts the low turn. The dco bench reads 0.618, 0.634, 0.626 and 0.611 V at tt, ss_hot, ss_cold
    and ff_cold (run 4). Not met at ss_hot, by 1.6 mV. The spread over the corners, 24 mV, is about as wide as
    the row's window of 25 mV, so a shift alone cannot meet both ends.
+
+Attempt 2: Miller feed at each turn
+   The amplifier's first stage supplies C_C's current, C_C times the slope of VSW, and that current changes
+   sign with the slope. VG therefore sat about 13 mV apart on the two slopes and moved by that much after every
+   turn, and because VSW is VG plus the ramp, the move added to the overshoot of both turns. osc_ramp now
+   steers a copy of the ramp current, I/40 (MPF and MNF, about the ratio of C_C to C_T, both cap_cmim), into
+   the first stage output of vsw_amp, which becomes the port FEED (the former node o1). The copy flows into
+   that node while VSW falls and out of it while VSW rises, switched by the same gate drivers as the ramp. The
+   make-before-break drivers of turn spike attempt 2 are part of the same candidate. In the turn deck at tt
+   (code 783, 0.05 ns largest step) VG then sits at 0.368 V on both slopes, where it was 0.3625 V rising and
+   0.375 to 0.378 V falling before.
+
+   The dco bench (single-bench runs in a copy of the tree, --samples 0) reads:
+
+   ========  =========  =========  =========  =========  ==========
+   Corner    swing (V)  f_high     f_low      step_max   turn_spike
+   ========  =========  =========  =========  =========  ==========
+   tt        0.6148     3.596 MHz  1.077 MHz  2.531 kHz  1.06
+   ss_hot    0.6318     3.042 MHz  0.940 MHz  2.184 kHz  1.38
+   ss_cold   0.6149     3.056 MHz  0.918 MHz  2.168 kHz  1.34
+   ff_cold   0.6110     4.192 MHz  1.249 MHz  2.942 kHz  1.38
+   ========  =========  =========  =========  =========  ==========
+
+   The spread over the corners fell from 24 mV to 21 mV, and the row is met at every corner, with 0.6 mV to
+   spare at ss_hot and 3.4 mV at ff_cold. The window levels, RD1, RD2 and CLEAD are unchanged. Code 1023 at
+   ss_hot rose from 3.017 to 3.042 MHz, and the step at ff_cold grew from 2.926 to 2.942 kHz, within 2.95 kHz.
+   The make-before-break drivers alone had given 0.639 V at ss_hot (attempt 2 of the turn spike), so the feed
+   takes about 7 mV off that corner. The amplifier's loop keeps 53.4 degrees at ss_hot (vsw_loop bench). Met
+   on the schematic at all four corners.
+
+   The amplifier's output current still reverses at each turn, by about 12 uA at tt, for the plates, the wire
+   estimate and CLEAD, and VG still moves by about 5 mV for 3 ns after each turn. A second feed of I x 0.15
+   into VSW that carries this current (run c9 of turn spike attempt 3) brought ss_hot to 0.6196 V but ff_cold
+   to 0.6036 V, and half of it gave 0.6218 and 0.6046 V (run c10), so it is not in the candidate.
