@@ -192,8 +192,9 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - Cheaper oscillator benches (dco, chop, startup), a code search that starts at each corner's own code,
        the shorter conversions niced beside the longest, and the zero-cross strobe from the logic's clock gate,
        which ended most reruns. Run 6 took 154.6 CPU-minutes and 20 minutes on 8 cores with the chain and
-       rejection benches at every corner.
-     - CI's CPU and wall time, measured on a clean clone, in the README
+       rejection benches at every corner. Run 8, on the final commit, took 248.1 CPU-minutes and 32 minutes
+       on a machine that ran the same decks at about half speed, so the budget has no margin yet.
+     - CI's CPU and wall time, measured on a clean clone, in the README; listed in signoff/pending (ci_time)
    * - V7
      - Leaf schematics are written by a generator and cannot be read as drawings.
      - style
