@@ -346,3 +346,9 @@ Turn spikes in the in-phase square's figure
    to 3.29 uV at tt and from 4.25 to 1.87 uV at ff_cold. The turn spikes, demodulated against VSW, add
    between -0.5 and +0.5 uV to that figure, so the rejection read within 1.2 dB of the full square's at every
    corner. The square is back at 0.05 uA, where that error is half as large.
+
+Oscillator benches stopped at a turn
+   In run 5 of the README, dco sample 3 and chop sample 7 at tt stopped with a collapsed step at about 0.85 and
+   0.96 us, at a turn of the oscillator, with ngspice naming the IBIAS node. The dco deck, run again alone,
+   stopped at the same instant at code 170 and passed at 0.7 and 0.5 ns largest steps. The dco and chop benches
+   now take 0.7 ns, and the dco bench runs a stopped deck again at 0.5 ns. Run 8 had no stop in either bench.
