@@ -247,6 +247,10 @@ Time step collapse at sharp edges
    the same deck passed at 0.7 and at 0.5 ns, reading -606 both times as run 5 did at 0.6 ns. It costs
    108,520 time points against 96,738 (a discharge about 20% denser) and no reruns.
 
+   In run 6 the peak and the 2%-below conversions at ff_cold stopped inside the window at 0.7 ns and read at
+   0.5 ns, and run 7 stopped at the same instants, so conversions at ff_cold now start at 0.5 ns and fall back
+   to 0.6, 0.7 and 0.85 ns. Run 8 had no stop at any corner.
+
 Breakpoints of the logic's outputs set the discharge's time step
    Each edge of a bridge from the logic is a pair of breakpoints, and ngspice restarts the step at about 1 ps
    after each, so the zero-cross strobe cost about 40 time points a clock, 4,150 points per microsecond of

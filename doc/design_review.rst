@@ -151,8 +151,9 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
        resonator, now replaces it. With gear a step that spans a fast edge can still send Newton away, and
        the simulator restarts the transistors from the runaway iterate, which the deck cannot mend. The
        zero-cross strobe comes from the logic's clock gate through a bridge, whose breakpoints start every
-       strobe edge with a short step. A conversion starts at a 0.7 ns largest step, a run that stops is run
-       again at 0.5, 0.6 and 0.85 ns, and every stop is printed (2 of 20 conversions in run 6).
+       strobe edge with a short step. A conversion starts at a 0.7 ns largest step (0.5 ns at ff_cold), a
+       run that stops is run again at other steps, and every stop is printed (2 of 20 conversions in run 6,
+       none in run 8).
      - chain and rejection benches at every corner in CI; listed in signoff/pending (step_collapse)
    * - V2
      - rshunt=1e9 in the conversion deck damped the bench resonator to a few percent of its current within
