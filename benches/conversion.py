@@ -39,9 +39,9 @@ PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
 SEARCH_SPAN = 32
 IDLE_PERIODS = 3
-# Code nearest the bench resonator's 2.89 MHz at each corner in this deck (run 5 of the README), where the
+# Code nearest the bench resonator's 2.89 MHz at each corner in this deck (run 8 of the README), where the
 # search for it starts
-START_CODES = {"tt": 754, "ss_hot": 977, "ss_cold": 965, "ff_cold": 586}
+START_CODES = {"tt": 748, "ss_hot": 965, "ss_cold": 966, "ff_cold": 579}
 # Niceness of the shorter conversions that run beside a bench's longest one
 BESIDE_LEAD = 5
 
@@ -258,11 +258,8 @@ def settled_swing(time, vsw, after, start):
     kept = time > after
     time, vsw = time[kept], vsw[kept]
     level = 0.5 * (vsw.max() + vsw.min())
-    rising = measure.crossings(time, vsw, level, "rise")
-    if rising.size < 3:
-        raise BenchError(f"only {rising.size} rising crossings of VSW after {after * 1e6:.2f} us")
-    whole = (time >= rising[0]) & (time <= rising[-1])
-    period = (rising[-1] - rising[0]) / (rising.size - 1)
+    whole, periods = whole_span(time, vsw, level, f"VSW after {after * 1e6:.2f} us")
+    period = float(periods.mean())
     peak, trough = float(vsw[whole].max()), float(vsw[whole].min())
 
     # Take VSW's harmonics over whole periods, referred to t = 0.
@@ -280,9 +277,8 @@ def idle(corner, stem, code, dly_code, resonator, guess):
     time, (vsw, across, *_) = record(corner, stem)
     swing = settled_swing(time, vsw, 0.2e-6, start_level(bench_network(resonator), guess))
     kept = time > 0.2e-6
-    level = swing.middle
-    rising = measure.crossings(time[kept], vsw[kept], level, "rise")
-    whole = (time >= rising[0]) & (time <= rising[-1])
+    time, vsw, across = time[kept], vsw[kept], across[kept]
+    whole, _ = whole_span(time, vsw, swing.middle, f"VSW in {stem}")
     square = measure.demodulated_amplitude(time[whole], across[whole], np.gradient(vsw[whole], time[whole]))
     progress(f"{corner.name}: code {code} runs at {swing.frequency / 1e6:.5f} MHz, VSW {swing.trough:.3f} to "
              f"{swing.peak:.3f} V, CP square {abs(square) * 1e6:.1f} uV")
@@ -330,6 +326,19 @@ def find_codes(corner, dly_code, targets, resonator, square=False, workers=2, tr
     return found
 
 
+def whole_span(time, value, level, what, inside=None):
+    """Mask of the samples from the first to the last rising crossing of level, and the whole periods between.
+
+    The crossings are sought only where inside is true, if it is given.
+    """
+    looked = slice(None) if inside is None else inside
+    try:
+        periods, first, last = measure.whole_periods(time[looked], value[looked], level)
+    except measure.MeasureError as error:
+        raise BenchError(f"{what}: {error}") from error
+    return (time >= first) & (time <= last), periods
+
+
 def window_figures(time, vsw, across, chop, enable, motional, vdd, resonator, coupling=Coupling()):
     """Frequency, drift, motional amplitude against its phasor, and the demodulated input over the window."""
     inside = np.nonzero(enable > vdd / 2)[0]
@@ -339,15 +348,13 @@ def window_figures(time, vsw, across, chop, enable, motional, vdd, resonator, co
     kept = (time >= start) & (time <= stop)
     t, v = time[kept], vsw[kept]
     level = 0.5 * (v.max() + v.min())
-    rising = measure.crossings(t, v, level, "rise")
-    if rising.size < 10:
-        raise BenchError(f"only {rising.size} periods of VSW inside the window")
-    periods = np.diff(rising)
+    whole, periods = whole_span(time, vsw, level, "VSW inside the window", kept)
+    if periods.size < 9:
+        raise BenchError(f"only {periods.size} whole periods of VSW inside the window")
     drift = 100 * (periods[-4:].mean() - periods[:4].mean()) / periods.mean()
     frequency = 1 / periods.mean()
 
     # Fit the fundamentals of the motional current and of VSW over whole periods.
-    whole = (time >= rising[0]) & (time <= rising[-1])
     t = time[whole]
     omega = 2 * math.pi * frequency
     basis = np.column_stack([np.sin(omega * t), np.cos(omega * t), np.ones_like(t)])

@@ -15,7 +15,8 @@ from shuri.measure import MeasureError, crossings, frequency_steps, settled_peri
 from shuri.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CODES = 1024
-TRANSIENT_CODES = [0, 170, 512, 783, 1023]
+# The specification's seven transient frequency points, one of them the code nearest 2.89 MHz at typical
+TRANSIENT_CODES = [0, 170, 341, 512, 683, 783, 1023]
 SWING_CODE = 783
 VIRTUAL_GROUND = 0.375
 

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from conversion import (BenchError, Corner, compile_logic, convert_all, find_codes, held_parameters, progress,
-                        read_wrdata)
+                        read_wrdata, whole_span)
 from shuri import measure
 from shuri.resonator import Coupling, Resonator
 
@@ -26,10 +26,7 @@ def window_square(corner, stem, in_phase):
     inside = enable > corner.vdd / 2
     time, vsw, across = time[inside], vsw[inside], across[inside]
     middle = 0.5 * (vsw.max() + vsw.min())
-    rising = measure.crossings(time, vsw, middle, "rise")
-    if rising.size < 3:
-        raise BenchError(f"{stem}: fewer than two whole periods inside the window")
-    whole = (time >= rising[0]) & (time <= rising[-1])
+    whole, _ = whole_span(time, vsw, middle, f"{stem}: VSW inside the window")
     time, vsw, across = time[whole], vsw[whole], across[whole]
     reference = vsw - middle if in_phase else np.gradient(vsw, time)
     return abs(measure.demodulated_amplitude(time, across, reference)) * 1e6

@@ -312,6 +312,26 @@ The zero-cross latch costs most of a conversion at the peak
    by three, but the oscillator then ran 0.12% fast and the conversion 2% below the peak read -1. The
    conversions stay at reltol=1e-4 and the default charge tolerance.
 
+The run-down read every clock
+   Each strobe of the zero-cross latch costs about 85 to 105 accepted time points at reltol=1e-4 (discharge
+   leaf alone with the kit's buffer on its clock, 1 us at tt: 106 points a clock with 100 ps clock edges, 81
+   with 1 ns edges and no buffer, 85 without the set and reset inverters and the hold latch, 99 with the
+   preamplifier replaced by sources), so the latch's own regeneration and precharge set the figure, and a
+   reading of 600 took 622 strobes and about 60% of a peak conversion. The same deck shows the latch kicking
+   the preamplifier's outputs from 1.15 to 1.51 V at each strobe, recovering over about 4 ns. The logic now
+   reads the run-down every 16 clocks. Once it sees the crossing it turns POL over, runs the same current
+   back and reads every clock, counting down, until the crossing is seen again. The return adds three clocks
+   of latency, so the count starts at three, and each reading then matches that of a run-down read every
+   clock. This departs from the plan, where the counter counts clocks until ZC flips. A behavioural Icarus
+   bench outside the repository (ideal integrator and latch, 200 crossings from -40 to +306 codes) gave the
+   same reading for both logics in 196 cases and one code apart in 4, at the rounding edges. Full scale is
+   now 2044 clocks of run-down, against 2047. The sign phase strobes the latch in its last three clocks only,
+   and READY no longer waits for the CHOP domain to let go of the window's end: the next conversion waits for
+   it before arming its window instead. Single chain bench at tt, with the run-down change alone: the peak
+   read -596 (run 8: -597) in 154,410 iterations against 383,089, and the conversions 2% below and above read
+   +6 and 0 (run 8: +7 and -1). VOD's slopes before and after the turn-over were +13.64 and -13.65 mV/us, and
+   the two lines met 0.34 ns after the clock edge, about the delay of the POL driver, with no step between them.
+
 Start-up detector tripped early at ss_hot
    The DAC's start-up follower (MSU) was turned off by a 4/0.5 um detector (MSD) that took its 1 uA pull-up
    once ref passed about 0.19 V at ss_hot, well below the final ref of about 0.45 V. The 10 uA into 200 pF of

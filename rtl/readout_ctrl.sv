@@ -6,6 +6,10 @@
 module readout_ctrl #(
     parameter int RESET_CLOCKS = 20,
     parameter int SIGN_CLOCKS = 20,
+    parameter int COARSE_CLOCKS = 16,
+    // The return adds three clocks of latency to the count, so the run-down starts at three: each reading
+    // then matches that of a run-down read every clock, the crossing's magnitude rounded up.
+    parameter int RUNDOWN_START = 3,
     parameter int WINDOW_PERIODS = 16
 ) (
     input  wire        CLK,
@@ -29,7 +33,7 @@ module readout_ctrl #(
 );
 
     typedef enum logic [2:0] {
-        IDLE, SETTLING, RESETTING, WINDOW, SIGNING, DISCHARGING, DONE
+        IDLE, SETTLING, RESETTING, WINDOW, SIGNING, DISCHARGING, RETURNING, DONE
     } state_t;
 
     state_t state;
@@ -110,27 +114,29 @@ module readout_ctrl #(
                     end
                 end
 
+                // The window is armed only once the CHOP domain has let go of the last window's end.
                 RESETTING: begin
                     RST <= 1'b1;
-                    if (count == RESET_CLOCKS - 1) begin
+                    if (count < RESET_CLOCKS - 1) begin
+                        count <= count + 1'b1;
+                    end else if (!done_seen) begin
                         count <= '0;
                         RST <= 1'b0;
                         arm <= 1'b1;
                         state <= WINDOW;
-                    end else begin
-                        count <= count + 1'b1;
                     end
                 end
 
                 WINDOW: if (done_seen) begin
                     arm <= 1'b0;
-                    strobe_enable <= 1'b1;
                     state <= SIGNING;
                 end
 
+                // The latch is strobed in the last three clocks only; the sign is the second strobe's decision.
                 SIGNING: begin
+                    strobe_enable <= (count >= SIGN_CLOCKS - 4 && count < SIGN_CLOCKS - 1);
                     if (count == SIGN_CLOCKS - 1) begin
-                        count <= '0;
+                        count <= 11'(RUNDOWN_START);
                         zc_sign <= ZC;
                         POL <= ZC;
                         DIS <= 1'b1;
@@ -140,22 +146,46 @@ module readout_ctrl #(
                     end
                 end
 
+                // Run-down towards zero, read once every COARSE_CLOCKS clocks. The crossing is passed by up to
+                // COARSE_CLOCKS clocks before it is seen.
                 DISCHARGING: begin
-                    if (ZC != zc_sign || count == 11'd2047) begin
+                    if (ZC != zc_sign) begin
+                        POL <= ~zc_sign;
+                        strobe_enable <= 1'b1;
+                        count <= count - 1'b1;
+                        state <= RETURNING;
+                    end else if (count == 11'd2047) begin
                         DIS <= 1'b0;
                         strobe_enable <= 1'b0;
                         RESULT <= count;
                         SIGN <= ~zc_sign;
-                        OVF <= (ZC == zc_sign);
+                        OVF <= 1'b1;
                         code_last <= code_held;
                         code_known <= 1'b1;
                         state <= DONE;
                     end else begin
+                        strobe_enable <= (count % COARSE_CLOCKS == COARSE_CLOCKS - 2);
                         count <= count + 1'b1;
                     end
                 end
 
-                DONE: if (!done_seen) begin
+                // The same current back, read every clock, counting down until the crossing is seen again
+                RETURNING: begin
+                    if (ZC == zc_sign || count == '0) begin
+                        DIS <= 1'b0;
+                        strobe_enable <= 1'b0;
+                        RESULT <= count;
+                        SIGN <= ~zc_sign;
+                        OVF <= 1'b0;
+                        code_last <= code_held;
+                        code_known <= 1'b1;
+                        state <= DONE;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
+
+                DONE: begin
                     READY <= 1'b1;
                     count <= '0;
                     state <= IDLE;
