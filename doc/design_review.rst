@@ -71,7 +71,9 @@ Review of the plan
    * - R9
      - A continuous zero-cross comparator adds about 12 codes of latency and can keep a stale sign.
      - degrades margin
-     - ZC is a preamplifier and a latch strobed by CLK; the sign phase lasts 20 clocks.
+     - ZC is a preamplifier and a latch strobed by CLK; the sign phase lasts 20 clocks and the latch is
+       strobed in its last three. The run-down is read every 16 clocks, and once the crossing is passed the
+       same current runs back, read every clock, so the count keeps one clock's resolution.
      - rejection bench (a near-zero residue); own front_discharge bench
    * - R10
      - The code 2% off is a few codes, so latency or trim residue moves contrast by many dB.
@@ -170,7 +172,9 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - A largest step set on purpose, a sine bench clock, the zero-cross strobe gated from the bench clock in
        the kit's cells instead of a bridge, a 200 ns reset, fewer DAC, CHOP delay and discharge devices. The
        tolerance that the oscillator's accuracy needs (reltol=1e-4) keeps a conversion off the peak near 3
-       CPU-minutes, while the zero-cross latch, strobed about 600 times, brings one at the peak to about 13.
+       CPU-minutes. The zero-cross latch, strobed about 600 times at the peak, brought one there to about 13,
+       until the run-down was read every 16 clocks with a fine return, which takes about 50 strobes for a
+       reading of 600 (see the design notes).
      - the cost of each conversion is printed by the benches; figures in the README; listed in
        signoff/pending (conversion_time)
    * - V4
@@ -193,8 +197,9 @@ These cases were seen in runs of the first cut on a clean clone, each with the c
      - Cheaper oscillator benches (dco, chop, startup), a code search that starts at each corner's own code,
        the shorter conversions niced beside the longest, and the zero-cross strobe from the logic's clock gate,
        which ended most reruns. Run 6 took 154.6 CPU-minutes and 20 minutes on 8 cores with the chain and
-       rejection benches at every corner. Run 8, on the final commit, took 248.1 CPU-minutes and 32 minutes
-       on a machine that ran the same decks at about half speed, so the budget has no margin yet.
+       rejection benches at every corner. Run 8 took 248.1 CPU-minutes and 32 minutes on a machine that ran
+       the same decks at about two thirds of the speed. With the run-down read every 16 clocks, run 9 took
+       167.3 CPU-minutes and 24 minutes, within the budget but above the 150 aimed at.
      - CI's CPU and wall time, measured on a clean clone, in the README; listed in signoff/pending (ci_time)
    * - V7
      - Leaf schematics are written by a generator and cannot be read as drawings.

@@ -22,7 +22,7 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 8` is the clean-clone `.ci/run` of 21 December 2026 on commit f15b225, which ran every bench at the four corners of the specification, the chain and rejection benches included, and ended SIGNOFF OPEN with 26 of 34 specification items met. `run 6` (commit b38b8ef) is the run before the ramp's steering and the amplifier's feed changed. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 9` is the `.ci/run` of 21 December 2026 on commit 018a02a, in a clean clone with an empty HOME and nothing beside it, which ran every bench at the four corners of the specification, the chain and rejection benches included, and ended SIGNOFF OPEN with 26 of 34 specification items met. `run 8` (commit f15b225) is the run before the run-down was read every 16 clocks, and `run 6` (commit b38b8ef) the run before the ramp's steering and the amplifier's feed changed. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
 | Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -39,48 +39,62 @@ Every block is transistors on the schematic and nothing is drawn yet, so every f
 | VSW swing, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.615 | 0.632 | 0.615 | 0.611 | met |
 | Spike across RREAD at a turn over the CP square, own row (dco.spike_ratio) | at most 1 | 1.06 | 1.38 | 1.34 | 1.38 | not met |
 | CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.518, 7 samples outside | | | | not met |
-| Peak contrast (chain.contrast_db) | at least 10 dB | 38.6 | 18.0 | 42.4 | 36.8 | met |
-| Peak code (chain.peak_code) | 300 to 1500 | 597 | 494 | 790 | 554 | met |
-| Peak code at tt (chain.peak_code) | 540 to 660 | 597 (reads -597) | | | | met |
-| Codes 2% below and above the peak (chain) | | +7, -1 | +62, +57 | +3, -6 | -1, -8 | |
+| Peak contrast (chain.contrast_db) | at least 10 dB | 39.9 | 18.2 | 42.4 | 37.9 | met |
+| Peak code (chain.peak_code) | 300 to 1500 | 595 | 493 | 789 | 550 | met |
+| Peak code at tt (chain.peak_code) | 540 to 660 | 595 (reads -595) | | | | met |
+| Codes 2% below and above the peak (chain) | | +6, 0 | +61, +56 | +2, -6 | 0, -7 | |
 | Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.30 | | | | met |
-| Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0020 | 0.0009 | 0.0024 | 0.0017 | met |
-| Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.62 | 0.48 | 0.70 | 1.80 | met |
-| Quadrature rejection (rejection.rejection_db) | at least 38 dB | 64.0 | 43.8 | 72.8 | 71.6 | met |
-| CP square alone, residue at the held delay code (rejection.residue_code) | | +7 | +47 | +4 | -4 | |
+| Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0011 | 0.0012 | 0.0019 | 0.0035 | met |
+| Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.59 | 0.59 | 0.66 | 1.47 | met |
+| Quadrature rejection (rejection.rejection_db) | at least 38 dB | 65.7 | 43.7 | 74.9 | 71.6 | met |
+| CP square alone, residue at the held delay code (rejection.residue_code) | | +6 | +46 | +3 | -4 | |
 
-The peak code at ff_cold reads 554 against 618 in run 6: one code moves the oscillator by about 0.1% there, and the code nearest 2.89 MHz ran at 2.88855 MHz in the window, about a third of the resonance's half bandwidth below it.
+The peak code at ff_cold reads 550 against 618 in run 6: one code moves the oscillator by about 0.1% there, and the code nearest 2.89 MHz ran at 2.88856 MHz in the window, about a third of the resonance's half bandwidth below it.
 
-The quadrature rejection stretch row (46 dB) misses at ss_hot, where the CP square alone leaves +47 codes with the delay code held from tt. The same residue sets the codes 2% off the peak there (+62 and +57), so ss_hot has the lowest contrast, 18.0 dB against 10.
+The quadrature rejection stretch row (46 dB) misses at ss_hot, where the CP square alone leaves +46 codes with the delay code held from tt. The same residue sets the codes 2% off the peak there (+61 and +56), so ss_hot has the lowest contrast, 18.2 dB against 10.
 
-The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners: the search puts it at code 1008 at ss_hot and 995 at ss_cold (run 8). The price is the step at ff_cold, 2.94 kHz against 3.
+The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners: the search puts it at code 995 at both ss_hot and ss_cold (run 9). The price is the step at ff_cold, 2.94 kHz against 3.
 
-Every conversion holds its oscillator within 0.0025% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 1.8% of its phasor at every corner, 2% off the peak as well.
+Every conversion holds its oscillator within 0.0035% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 1.5% of its phasor at every corner, 2% off the peak as well.
 
-`make readout` on commit 2f875f7, before the ramp's steering changed, printed a peak code of -607, -4 at 2% above the peak and a contrast of 43.6 dB, the same conversions as run 6's at tt.
+`make readout` on commit 2f875f7, before the ramp's steering changed, printed a peak code of -607, -4 at 2% above the peak and a contrast of 43.6 dB, the same conversions as run 6's at tt. On commit 018a02a, with the run-down read every 16 clocks, it printed -595 at the peak, 0 at 2% above it and a contrast of 61.5 dB, where a reading of 0 counts as half a code (7 minutes 50 seconds of wall time and 12.4 CPU-minutes on a lightly loaded machine).
 
-The peak conversion at tt (run 8) holds VSW, CHOP and the motional current steady from the start, and the period drifts by 0.0004% through the window. VOD falls by about 80 mV over the window and the discharge brings it back to zero in 597 clocks:
+The peak conversion at tt (run 9) holds VSW, CHOP and the motional current steady from the start, and the period drifts by 0.0011% through the window. VOD falls by about 80 mV over the window, and the run-down brings it back to zero in about 595 clocks, read every 16 clocks; at the end it passes zero by about 1.3 mV and runs back, read every clock, to the crossing:
 
 ![Peak conversion at tt](doc/peak_conversion.png)
 
-Demodulated with CHOP over the window, VIN - VRET reads +3.43 uV at the peak and -14.83 uV for the CP square alone (run 8), so the motional part is about 18.3 uV. The in-phase square of the rejection bench gives about 29.5 codes a microvolt at tt (-178 codes for 6.04 uV in run 5), which predicts about 540 codes for the motional part against the 604 measured (-597 less the CP residue of +7), 11% apart. The in-phase figure carries up to 0.5 uV of the turn spikes, about 8%, and the rest of the gap is not explained yet.
+Demodulated with CHOP over the window, as the integrator demodulates it, VIN - VRET reads +3.43 uV at the peak (run 9, tt). The rejection bench's CP alone reads -14.79 uV and 6 codes with the CP that gives a 360 uV square, 1.133 times the 317.5 uV square of 1 pF, so 1 pF alone gives about -13.05 uV and 5.3 codes, and the motional part of the peak is about 16.5 uV. The in-phase square beside that CP moves the demodulated input by 4.77 uV and the reading by -176 codes, 36.9 codes a microvolt, which predicts about 608 codes for the motional part against the 600 measured (-595 less 5.3), 1.3% apart. Earlier versions of this check took the in-phase square's amplitude (5.49 uV here, demodulated against VSW's own mid-crossings) instead of its figure demodulated with CHOP, which is 13% lower, and CP's figure without scaling it to 1 pF, and read 11% apart. CHOP's delay of about 5.5 ns after the mid-crossing accounts for about 6 of those 13%; the rest was not traced.
 
 ## Cost of a conversion
 
-A conversion runs the whole readout and the co-simulated logic from the resonator's steady state to READY at reltol=1e-4, with gear's second order rule and a 0.7 ns largest step (0.5 ns at ff_cold, where the edges are fastest). A looser tolerance moves the oscillator's period, which the resonance's 0.14% half bandwidth cannot take, and the trapezoidal rule stopped at comparator edges (see the design notes). The figures below are from ngspice's `rusage all`.
+A conversion runs the whole readout and the co-simulated logic from the resonator's steady state to READY at reltol=1e-4, with gear's second order rule and a 0.7 ns largest step (0.5 ns at ff_cold, where the edges are fastest). A looser tolerance moves the oscillator's period, which the resonance's 0.14% half bandwidth cannot take, and the trapezoidal rule stopped at comparator edges (see the design notes). The figures below are from ngspice's `rusage all`, for runs made one after another at tt on commit 018a02a on a lightly loaded machine, and the CPU figure is ngspice's analysis time.
 
 | Run | Time points | Iterations | CPU |
 |---|---|---|---|
-| floor: the idle readout for 1 us with the bench clock, tt, one run on a lightly loaded machine | 2,715 | 9,238 | 19 s, 17 s of it device load |
-| code search, idle readout for 1.25 us (run 6) | 3,360 to 3,930 | 11,400 to 13,800 | |
-| conversion 2% off the peak, READY at 7.5 us (run 6) | 24,000 to 29,000 | 84,000 to 96,000 | 176 to 180 s for the same conversions at tt run alone on a lightly loaded machine |
-| conversion at the peak, tt, READY at 12.9 us (run 6) | 108,874 | 378,045 | 747 s for run 6's deck at tt run alone on a lightly loaded machine |
+| floor: the idle readout for 1 us with the bench clock | 2,904 | 9,905 in the transient, 12,622 with the operating point | 37 s, 28 s of it the transient and 25 s device load |
+| code search, idle readout for 1.25 us (`make readout`) | 3,582 to 3,622 | 12,305 to 12,391 | 40 to 41 s |
+| conversion 2% above the peak, READY at 6.95 us (`make readout`) | 23,644 | 82,003 | 235 s |
+| conversion at the peak, READY at 12.96 us (`make readout`) | 44,796 | 154,504 | 427 s |
 
-Through the window a conversion costs about what the floor does, about 2,400 points a microsecond. In the discharge the zero-cross latch is strobed every clock and each strobe costs about 100 points, so a conversion at the peak costs about four times one off it. The aim of 3 CPU-minutes a conversion is met off the peak and not at it (pending row conversion_time).
+Against the floor, a conversion takes about 1.2 times the floor's iterations for its simulated time, off the peak and at it: the window costs what the idle readout does, and the run-down, read every 16 clocks with a return read every clock, adds little. The zero-cross latch costs 85 to 105 time points a strobe, so the run-down read every clock had made a conversion at the peak cost 3.5 times one off it (383,089 iterations at tt in run 8). What is left is the simulated time itself, about 7 us off the peak and 13 us at it, at about 2.9 ms of device evaluation an iteration on this machine. The aim of 3 CPU-minutes a conversion is therefore met neither off the peak (3.9) nor at it (7.1) on this machine, where the floor itself runs at 28 s of transient a microsecond, against 19 s when it was first measured (pending row conversion_time).
 
-A conversion can still stop with a collapsed time step, and the bench then runs it again at another largest step and prints the stop. In run 6 two of the twenty conversions stopped once, both at ff_cold and inside the window, and both read at 0.5 ns, which is where ff_cold now starts. Run 8 had no stop.
+A conversion can still stop with a collapsed time step, and the bench then runs it again at another largest step and prints the stop. In run 6 two of the twenty conversions stopped once, both at ff_cold and inside the window, and both read at 0.5 ns, which is where ff_cold now starts. Runs 8 and 9 had no stop.
 
-Run 6 took 20 minutes 19 seconds of wall time and 154.6 CPU-minutes (user and system time of `.ci/run`) on 8 cores, with both reruns, against a budget of 30 minutes and 200 CPU-minutes. Run 8, on the final commit and with no rerun, took 31 minutes 44 seconds and 248.1 CPU-minutes, over both. Its decks are 1 to 7% larger in iterations than run 6's (about 40 more transistors in osc_ramp, the in-phase square back at 0.05 uA, ff_cold at 0.5 ns), but each iteration took about twice the CPU time: the search run at tt spent 32 s of device load on 11,456 iterations in run 6 and 71 s on 12,231 in run 8, and the 2%-below conversion at tt 454 s on 85,803 and 965 s on 91,473. Run 7 (commit 12aed4e, identical iterations to run 6) shows the same factor, and the same search deck of run 6, run alone afterwards, took 22 s. The machine ran the same work at about half speed in runs 7 and 8, so at run 6's speed run 8 would take at most about 165 CPU-minutes (run 6's 154.6 scaled by the larger decks). The budget is therefore met only on a machine as fast as run 6's, and CI has no margin for a slower one (pending row ci_time). Run 5, with the zero-cross strobe gated in the kit's cells and four reruns, took 29 minutes 22 seconds and 203.8 CPU-minutes and ended SIGNOFF FAIL, because one dco and one chop mismatch run stopped with a collapsed step at a turn. Those benches now run at 0.7 ns, and the dco bench reruns a stopped run at 0.5 ns.
+Run 9 took 23 minutes 31 seconds of wall time and 167.3 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes. Its benches took 4.44 million Newton iterations against run 8's 5.39 million: the chain and rejection benches 2.37 million against 3.72 million, the chain's peak conversions 0.65 million against 1.59 million, while the oscillator benches took 2.06 million against 1.68 million with the dco bench at seven transient points instead of five. An iteration of the oscillator alone costs about 1/2.2 of one of the whole readout (1.29 against 2.85 ms, a dco and a search deck run alone one after the other), and with that weight an iteration of the whole readout cost about 2.2 ms in run 6, 3.3 ms in run 8 and 3.0 ms in run 9: the time an iteration takes changes from run to run by up to a half. At run 6's speed run 9's decks would take about 123 CPU-minutes, and at run 8's about 184. Run 8 (commit f15b225) took 31 minutes 44 seconds and 248.1 CPU-minutes, over both limits, and run 6 (commit b38b8ef) 20 minutes 19 seconds and 154.6 CPU-minutes. The aim of 150 CPU-minutes, which leaves room for the extracted core, the model and the faults, is met only on a machine as fast as run 6's (pending row ci_time).
+
+The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and run 9 an empty HOME and nothing beside it. The verdict counts the specification's items met.
+
+| Run | What was run | Commit | Verdict | Wall | CPU-minutes |
+|---|---|---|---|---|---|
+| 1 | `signoff run` with the conversions at tt enabled (doc/runs/run1.rst) | f65f58b | | | |
+| 2 | CI | d1da1eb | | 34:41 | 205 |
+| 3 | run 2's stopped conversions again, at 0.6 and 0.5 ns largest steps | d1da1eb | | | |
+| 4 | CI | 5d35394 | OPEN, 20 of 34 | 39:58 | 201 |
+| 5 | CI | 5084155 | FAIL: a dco and a chop mismatch run stopped | 29:22 | 203.8 |
+| 6 | CI | b38b8ef | OPEN, 25 of 34 | 20:19 | 154.6 |
+| 7 | CI | 12aed4e | OPEN, 25 of 34 | 35:19 | 248.9 |
+| 8 | CI | f15b225 | OPEN, 26 of 34 | 31:44 | 248.1 |
+| 9 | CI, with nothing beside the clone | 018a02a | OPEN, 26 of 34 | 23:31 | 167.3 |
 
 ## Using it
 
