@@ -15,7 +15,8 @@ from shuri.measure import MeasureError, crossings, frequency_steps, settled_peri
 from shuri.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CODES = 1024
-# The specification's seven transient frequency points, one of them the code nearest 2.89 MHz at typical
+# The specification's seven transient frequency points. Code 783, where the swing and the turn spike are also
+# measured, runs at 3.01 MHz at tt in this bench (2.57 to 3.51 MHz over the corners, run 9).
 TRANSIENT_CODES = [0, 170, 341, 512, 683, 783, 1023]
 SWING_CODE = 783
 VIRTUAL_GROUND = 0.375
