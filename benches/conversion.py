@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from shuri import measure  # noqa: E402
+from shuri import fingerprint, measure  # noqa: E402
 from shuri.resonator import Coupling, Resonator, branch_phasors, periodic_start_state, start_state  # noqa: E402
 from shuri.waveform import read_wrdata  # noqa: E402
 
@@ -108,9 +108,25 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def held_parameters(path=TRIM):
-    """The .param values of the held trim file."""
-    values = dict(re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", Path(path).read_text()))
+LEVELS = [SPICE / name for name in ("oscillator.spice", "core.spice", "shuri.spice")]
+
+
+def circuit_prints(corner):
+    """Fingerprints of the cells and levels that this corner's runs simulate."""
+    try:
+        return fingerprint.circuit(corner.netlist, LEVELS)
+    except (OSError, fingerprint.FingerprintError) as error:
+        raise BenchError(f"can't fingerprint the circuit: {error}") from error
+
+
+def held_parameters(corner, path=TRIM):
+    """The .param values of the held trim file, which must have been made on the circuit simulated here."""
+    text = Path(path).read_text()
+    try:
+        fingerprint.check(text, circuit_prints(corner))
+    except fingerprint.FingerprintError as error:
+        raise BenchError(f"{path}: {error}") from error
+    values = dict(re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text))
     for name in ("dly_code", "chop_delay_ns"):
         if name not in values:
             raise BenchError(f"{path} has no .param {name}")
@@ -142,7 +158,7 @@ def run_folder(corner, stem):
     return folder
 
 
-def write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua=0.0, converting=True, stop=STOP_TIME,
+def write_deck(corner, stem, code, dly_code, resonator, swing, converting=True, stop=STOP_TIME,
                largest_step=LARGEST_STEPS[0]):
     """The run's own top file: models, cells, the start state as parameters, then the conversion deck."""
     network = bench_network(resonator)
@@ -157,14 +173,13 @@ def write_deck(corner, stem, code, dly_code, resonator, swing, inphase_ua=0.0, c
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'))}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        *(f".include {SPICE / name}" for name in ("oscillator.spice", "core.spice", "shuri.spice")),
+        *(f".include {level}" for level in LEVELS),
         f".param code={code} dly_code={int(dly_code)}",
         f".param cp={network.cp:.6g} rm={network.rm:.6g} lm={network.lm:.6g} cm={network.cm:.6g}",
         f".param inductor_current={state.inductor_current if motional else 0:.6e}"
         f" inductor_voltage={state.inductor_voltage if motional else 0:.6e}",
         f".param plate_a={PLATE_DC + state.node_a:.6f} plate_b={PLATE_DC + state.node_b:.6f}",
         f".param vsw_start={vsw_start:.6f} rising={int(state.rising)}",
-        f".param inphase_ua={inphase_ua:.6g} vsw_middle={swing.middle:.6f}",
         f".param start_time={30e-9 if converting else 1.0:.4g} stop_time={stop:.4g} largest_step={largest_step:.4g}",
         f".include {DECK}",
     ]
@@ -373,9 +388,9 @@ def window_figures(time, vsw, across, chop, enable, motional, vdd, resonator, co
     return frequency, drift, ratio, demodulated
 
 
-def convert(corner, stem, code, dly_code, swing, resonator, inphase_ua=0.0, niceness=0):
+def convert(corner, stem, code, dly_code, swing, resonator, niceness=0):
     """One conversion to READY, started from the resonator's steady state at the code's frequency."""
-    text = simulate(corner, stem, code, dly_code, resonator, swing, inphase_ua, niceness=niceness)
+    text = simulate(corner, stem, code, dly_code, resonator, swing, niceness=niceness)
     level = corner.vdd / 2
     result = sum(int(printed(text, f"result{index}_level", stem) > level) << index for index in range(11))
     sign = int(printed(text, "sign_level", stem) > level)

@@ -1,7 +1,7 @@
 * SHURI conversion
 * The driver (benches/conversion.py) writes the corner's models, the cells and these parameters ahead of
 * this deck: vdd, code, dly_code, cp, rm, lm, cm, the resonator's start state (inductor_current,
-* inductor_voltage, plate_a, plate_b), the oscillator's start (vsw_start, rising), inphase_ua, vsw_middle,
+* inductor_voltage, plate_a, plate_b), the oscillator's start (vsw_start, rising),
 * start_time (past stop_time for an idle run), stop_time and largest_step.
 * Gear's second order rule damps the ringing that stopped trapezoidal runs at a comparator's regeneration,
 * and at these steps it leaves the resonator's Q as it is (see the design notes).
@@ -188,8 +188,6 @@ rleak_b pb vret 10g
 * return of the read resistor
 cret vret 0 1u
 
-* in-phase square of the rejection bench, zero in the chain
-binphase vret vin i = {inphase_ua * 1e-6} * tanh((v(vsw) - {vsw_middle}) / 0.004)
 
 * start state
 .ic v(vsw)={vsw_start} v(pa)={plate_a} v(pb)={plate_b}

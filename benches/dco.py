@@ -15,10 +15,10 @@ from shuri.measure import MeasureError, crossings, frequency_steps, settled_peri
 from shuri.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CODES = 1024
-# The specification's seven transient frequency points. Code 783, where the swing and the turn spike are also
-# measured, runs at 3.01 MHz at tt in this bench (2.57 to 3.51 MHz over the corners, run 9).
-TRANSIENT_CODES = [0, 170, 341, 512, 683, 783, 1023]
-SWING_CODE = 783
+# The specification's seven transient frequency points: six fixed codes, and the code that the first six put
+# nearest 2.89 MHz at the run's own corner and sample, where the swing and the turn spike are measured too.
+FIXED_CODES = [0, 170, 341, 512, 683, 1023]
+SWING_MHZ = 2.89
 VIRTUAL_GROUND = 0.375
 
 # Start each run at the mid-level on the rising slope, so that the operating point loads VRH as the running
@@ -153,9 +153,13 @@ def planned_period(current):
     return PLAN_CHARGE / current + PLAN_TURNS
 
 
-def transient_deck(currents, max_step):
-    """Every transient code in one ngspice run: the code source is altered and the oscillator restarts from the same state."""
-    order = sorted(TRANSIENT_CODES, key=lambda code: (code == SWING_CODE, -code))
+def transient_deck(currents, max_step, codes, swing_code=None):
+    """Transients at the given codes in one ngspice run: the code source is altered and the oscillator restarts from the same state.
+
+    With swing_code, the codes are the one code nearest 2.89 MHz, recorded with the voltage across RREAD at the
+    spike's step.
+    """
+    order = sorted(codes, key=lambda code: -code)
     first = order[0]
     lines = ["DCO periods with VSW loaded", f".include {HEADER}", f".include {NETLIST}",
              f".include {ROOT}/design/spice/oscillator.spice", f".include {ROOT}/benches/resonator_load.spice",
@@ -173,18 +177,20 @@ def transient_deck(currents, max_step):
              ".ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0",
              f".ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={VDD}",
              ".control", "save v(vsw)"]
+    if swing_code is not None:
+        lines.append("save v(xload.vin) v(xload.vret)")
+
     # Each run needs 3.14 periods. The first one is given a quarter more to cover the corners, and the others
     # are scaled by the ratio of its measured period to the plan, which varies by about 4% over the codes.
     lines.append("let ratio = 1.25")
     for code in order:
         stop = 3.4 * planned_period(currents[code])
-        if code == SWING_CODE:
-            lines.append("save v(xload.vin) v(xload.vret)")
+        step = min(SPIKE_STEP, max_step) if code == swing_code else max_step
         lines += [f"alter vcode dc = {code}",
                   f"let stop = {stop:.6e} * ratio",
-                  f"tran {PRINT_STEP:.3g} $&stop 0 {min(SPIKE_STEP, max_step) if code == SWING_CODE else max_step:.3g}",
+                  f"tran {PRINT_STEP:.3g} $&stop 0 {step:.3g}",
                   "rusage all"]
-        if code == SWING_CODE:
+        if code == swing_code:
             lines.append(f"wrdata period_{code}.txt v(vsw) v(xload.vin,xload.vret)")
         else:
             lines.append(f"wrdata period_{code}.txt v(vsw)")
@@ -196,52 +202,77 @@ def transient_deck(currents, max_step):
     return "\n".join(lines) + "\n"
 
 
+def run_transients(stem, currents, codes, swing_code=None):
+    """Run a transient deck, again at a smaller largest step if its time step collapses."""
+    for attempt, max_step in enumerate(MAX_STEPS):
+        last = attempt == len(MAX_STEPS) - 1
+        if run(stem, transient_deck(currents, max_step, codes, swing_code), may_collapse=not last) is not None:
+            return
+        print(f"{stem}: the time step collapsed at a {max_step * 1e9:.1f} ns largest step, so the run is "
+              f"repeated at {MAX_STEPS[attempt + 1] * 1e9:.1f} ns", flush=True)
+
+
+def settled(code, signals):
+    """Settled mean period of one transient, its first and last periods and crossings, and its record."""
+    try:
+        time, traces = read_wrdata(WORKDIR / f"period_{code}.txt", signals)
+        rising = crossings(time, traces[0], PERIOD_LEVEL, "rise")
+        if rising.size == 0:
+            raise MeasureError(f"VSW never rises through {PERIOD_LEVEL} V")
+        kept = time > rising[0]
+        time, traces = time[kept], [trace[kept] for trace in traces]
+        mean, first, last, start, stop = settled_period(time, traces[0], PERIOD_LEVEL, SETTLE_TOLERANCE)
+    except (MeasureError, WaveformError) as error:
+        fail(f"code {code}: {error}")
+    return mean, first, last, start, stop, time, traces
+
+
+def period_fit(currents, periods):
+    """Period as a quadratic in 1 / I over the transient points, and its worst residual.
+
+    The turn delay shrinks as the slope grows, and a straight line in 1 / I left 2 ns at code 512 at typical.
+    """
+    codes = np.array(sorted(periods))
+    measured = np.array([periods[code] for code in codes])
+    fit = np.polyfit(1 / currents[codes], measured, 2)
+    residual = measured - np.polyval(fit, 1 / currents[codes])
+    return fit, float(np.max(np.abs(residual)))
+
+
 def main():
     currents = dac_currents()
     print(f"DAC current {currents[0] * 1e6:.3f} uA at code 0, {currents[-1] * 1e6:.3f} uA at code 1023", flush=True)
     if np.any(np.diff(currents) <= 0):
         print("DAC current is not monotonic", flush=True)
 
-    for attempt, max_step in enumerate(MAX_STEPS):
-        last = attempt == len(MAX_STEPS) - 1
-        if run("periods", transient_deck(currents, max_step), may_collapse=not last) is not None:
-            break
-        print(f"periods: the time step collapsed at a {max_step * 1e9:.1f} ns largest step, so the run is "
-              f"repeated at {MAX_STEPS[attempt + 1] * 1e9:.1f} ns", flush=True)
-
+    run_transients("periods", currents, FIXED_CODES)
     periods = {}
-    for code in TRANSIENT_CODES:
-        path = WORKDIR / f"period_{code}.txt"
-        try:
-            signals = 2 if code == SWING_CODE else 1
-            time, traces = read_wrdata(path, signals)
-            rising = crossings(time, traces[0], PERIOD_LEVEL, "rise")
-            if rising.size == 0:
-                raise MeasureError(f"VSW never rises through {PERIOD_LEVEL} V")
-            settled = time > rising[0]
-            time, traces = time[settled], [trace[settled] for trace in traces]
-            mean, first, last, start, stop = settled_period(time, traces[0], PERIOD_LEVEL, SETTLE_TOLERANCE)
-        except (MeasureError, WaveformError) as error:
-            fail(f"code {code}: {error}")
-        periods[code] = mean
-        print(f"code {code}: {currents[code] * 1e6:.3f} uA, {1e-6 / mean:.5f} MHz, first and last periods "
+    for code in FIXED_CODES:
+        periods[code], first, last, *_ = settled(code, 1)
+        print(f"code {code}: {currents[code] * 1e6:.3f} uA, {1e-6 / periods[code]:.5f} MHz, first and last periods "
               f"{first * 1e9:.3f} and {last * 1e9:.3f} ns", flush=True)
-        if code == SWING_CODE:
-            try:
-                swing = swing_vpp(time, traces[0], start, stop)
-                spike, amplitude = turn_spike(time, traces[0], traces[1], start, time[-1])
-            except MeasureError as error:
-                fail(f"code {code}: {error}")
-            print(f"square across RREAD {amplitude * 1e3:.4f} mV", flush=True)
 
-    # Fit the period as a quadratic in 1 / I over the transient points. The turn delay shrinks as the slope
-    # grows, and a straight line in 1 / I left 2 ns at code 512 at typical.
-    codes = np.array(TRANSIENT_CODES)
-    measured = np.array([periods[code] for code in TRANSIENT_CODES])
-    fit = np.polyfit(1 / currents[codes], measured, 2)
-    residual = measured - np.polyval(fit, 1 / currents[codes])
-    print(f"period fit worst residual {np.max(np.abs(residual)) * 1e12:.1f} ps", flush=True)
+    # Take the seventh point at the code that the first six put nearest 2.89 MHz.
+    fit, _ = period_fit(currents, periods)
+    frequency = 1 / np.polyval(fit, 1 / currents)
+    swing_code = int(np.argmin(np.abs(frequency - SWING_MHZ * 1e6)))
+    if swing_code in periods:
+        fail(f"code {swing_code}, nearest {SWING_MHZ} MHz, is already a fixed transient point")
+    print(f"code {swing_code} lies nearest {SWING_MHZ} MHz by the fit ({frequency[swing_code] / 1e6:.5f} MHz)",
+          flush=True)
+    run_transients("swing", currents, [swing_code], swing_code)
+    periods[swing_code], first, last, start, stop, time, traces = settled(swing_code, 2)
+    print(f"code {swing_code}: {currents[swing_code] * 1e6:.3f} uA, {1e-6 / periods[swing_code]:.5f} MHz, first and "
+          f"last periods {first * 1e9:.3f} and {last * 1e9:.3f} ns", flush=True)
+    try:
+        swing = swing_vpp(time, traces[0], start, stop)
+        spike, amplitude = turn_spike(time, traces[0], traces[1], start, time[-1])
+    except MeasureError as error:
+        fail(f"code {swing_code}: {error}")
+    print(f"square across RREAD {amplitude * 1e3:.4f} mV", flush=True)
 
+    fit, worst = period_fit(currents, periods)
+    print(f"period fit worst residual {worst * 1e12:.1f} ps", flush=True)
     frequency = 1 / np.polyval(fit, 1 / currents)
     step_min, step_max = frequency_steps(frequency)
 

@@ -60,6 +60,25 @@ def rejection_db(quadrature_code, quadrature_uv, inphase_code, inphase_uv):
     return 20 * math.log10(scaled / residue)
 
 
+def inphase_part(total_code, total_uv, residue_code, residue_uv, scale):
+    """Reading and demodulated input of the in-phase part of a conversion, less the feedthrough's share.
+
+    The residue conversion holds the feedthrough square alone, and scale is the square's amplitude in the total
+    conversion over its amplitude in the residue conversion.
+    """
+    values = [_finite(name, value) for name, value in (("total code", total_code), ("total input", total_uv),
+                                                       ("residue code", residue_code),
+                                                       ("residue input", residue_uv), ("scale", scale))]
+    total_code, total_uv, residue_code, residue_uv, scale = values
+    if scale <= 0:
+        raise MeasureError("the square's scale must be positive")
+    code = total_code - residue_code * scale
+    uv = total_uv - residue_uv * scale
+    if uv == 0:
+        raise MeasureError("the in-phase input is 0 after the feedthrough's share")
+    return code, uv
+
+
 def frequency_steps(frequencies):
     """Smallest and largest step between adjacent codes, in the unit of the frequencies given."""
     values = np.asarray(frequencies, dtype=float)

@@ -328,3 +328,26 @@ def test_spike_rejects_bad_input():
     garbled[10] = np.inf
     with pytest.raises(MeasureError, match="finite"):
         measure.turn_spike(time, vsw, garbled, 0, time[-1])
+
+
+def test_inphase_part_removes_the_scaled_residue():
+    code, uv = measure.inphase_part(-595, 3.43, 6, -14.79, 0.9)
+    assert code == pytest.approx(-595 - 5.4)
+    assert uv == pytest.approx(3.43 + 13.311)
+
+
+def test_inphase_part_scale_is_not_inverted():
+    # a larger square in the total conversion takes a larger share
+    low, _ = measure.inphase_part(-600, 16.0, 10, -15.0, 0.5)
+    high, _ = measure.inphase_part(-600, 16.0, 10, -15.0, 2.0)
+    assert low == pytest.approx(-605)
+    assert high == pytest.approx(-620)
+
+
+def test_inphase_part_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.inphase_part(-600, 16.0, 10, -15.0, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.inphase_part(-600, float("nan"), 10, -15.0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.inphase_part(-600, 15.0, 10, 15.0, 1)
