@@ -159,7 +159,7 @@ def run_folder(corner, stem):
 
 
 def write_deck(corner, stem, code, dly_code, resonator, swing, converting=True, stop=STOP_TIME,
-               largest_step=LARGEST_STEPS[0]):
+               largest_step=LARGEST_STEPS[0], alters=()):
     """The run's own top file: models, cells, the start state as parameters, then the conversion deck."""
     network = bench_network(resonator)
     if swing.harmonics:
@@ -181,8 +181,11 @@ def write_deck(corner, stem, code, dly_code, resonator, swing, converting=True, 
         f".param plate_a={PLATE_DC + state.node_a:.6f} plate_b={PLATE_DC + state.node_b:.6f}",
         f".param vsw_start={vsw_start:.6f} rising={int(state.rising)}",
         f".param start_time={30e-9 if converting else 1.0:.4g} stop_time={stop:.4g} largest_step={largest_step:.4g}",
-        f".include {DECK}",
     ]
+    # Apply a case's device shifts before the deck's own control block runs the operating point.
+    if alters:
+        lines += [".control", *(f"alter {alter}" for alter in alters), ".endc"]
+    lines.append(f".include {DECK}")
     (run_folder(corner, stem) / f"{stem}.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -388,9 +391,12 @@ def window_figures(time, vsw, across, chop, enable, motional, vdd, resonator, co
     return frequency, drift, ratio, demodulated
 
 
-def convert(corner, stem, code, dly_code, swing, resonator, niceness=0):
-    """One conversion to READY, started from the resonator's steady state at the code's frequency."""
-    text = simulate(corner, stem, code, dly_code, resonator, swing, niceness=niceness)
+def convert(corner, stem, code, dly_code, swing, resonator, alters=(), niceness=0):
+    """One conversion to READY, started from the resonator's steady state at the code's frequency.
+
+    Each of alters is an ngspice alter command's argument (a device parameter and its value) applied first.
+    """
+    text = simulate(corner, stem, code, dly_code, resonator, swing, niceness=niceness, alters=alters)
     level = corner.vdd / 2
     result = sum(int(printed(text, f"result{index}_level", stem) > level) << index for index in range(11))
     sign = int(printed(text, "sign_level", stem) > level)

@@ -39,18 +39,20 @@ def statements(path, kit, seen=None):
             lines[-1] += " " + line[1:]
             continue
         lines.append(line)
-    expanded = []
+    expanded, control = [], False
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".include" and len(words) > 1:
+        keyword = words[0].lower()
+        if control or keyword == ".control":
+            control = keyword != ".endc"
+            continue
+        if keyword == ".include" and len(words) > 1:
             name = words[1].strip("'\"")
             target = Path(name) if os.path.isabs(name) else path.parent / name
             # Read the kit's standard cells, but not its device models.
             if str(target).startswith(str(kit)) and "models" in target.parts:
                 continue
             expanded += statements(target, kit, seen)
-        elif words[0].lower() == ".control":
-            break
         else:
             expanded.append(line)
     return expanded
