@@ -109,6 +109,8 @@ cchopb chopb 0 100f
 * VSW starts at the mid-level on the rising slope, so that the operating point loads VRH as the running
 * triangle does on average. The ramp sinks from VG, and the comparators and the latch match that slope.
 .ic v(vsw)=0.53 v(xosc.vg)=0.375 v(xosc.feed)=0.35
+* The mid reference starts at the ladder's mid-level, which the samplers then correct.
+.ic v(xosc.xref.cr)=0.53 v(xosc.xref.c1)=0.53 v(xosc.xref.c2)=0.53 v(xosc.vref)=0.53
 .ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0
 .ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={vdd}
 
