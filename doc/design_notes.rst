@@ -376,3 +376,37 @@ Oscillator benches stopped at a turn
    0.96 us, at a turn of the oscillator, with ngspice naming the IBIAS node. The dco deck, run again alone,
    stopped at the same instant at code 170 and passed at 0.7 and 0.5 ns largest steps. The dco and chop benches
    now take 0.7 ns, and the dco bench runs a stopped deck again at 0.5 ns. Run 8 had no stop in either bench.
+
+CHOP reference off the triangle's own mid-point
+   The mid comparator watched VSW against VMID, the ladder's level, while the triangle's turns are set by
+   the window comparators, whose offsets are doubled by the VSWD divider. Each mismatch sample's triangle
+   therefore sat a few millivolts off VMID, and at a fixed offset the CHOP edges split by the offset over
+   the slope, more at the band's low end. Without mismatch at tt the triangle's mid-point lay 2.6 mV above
+   VMID at code 748 and 3.9 mV above it at code 100, where CHOP followed the crossing by 3.79 ns rising and
+   6.73 ns falling (copy of the chop deck that records the comparator's nodes). The new leaf mid_reference
+   samples the triangle's peak and trough on two matched 0.5 pF capacitors, joins them to a third from the
+   low turn to the rising crossing, and drives the mid comparator through a unity-gain buffer. In the same
+   deck CHOP then follows the crossing by 3.29 and 3.94 ns at code 748 and by 3.51 and 3.78 ns at code
+   100, so the mean lag moves by 0.04 ns over the band.
+
+A held reference moved with the comparator's pair
+   With the held capacitor on the comparator's input directly, the pair's gate capacitance to its tail,
+   which follows the higher input, moved a 1 pF node by about 5 mV between the low turn and the crossing
+   (comparator alone on a 2.9 MHz triangle at tt). The offset depends on the state the comparator is in
+   when the capacitors are joined, so it does not cancel between the edges. The buffer (MA, MB) now holds
+   VREF, and its own pair sees equal inputs at every instant.
+
+Joined capacitors settled only part way
+   Joined for the low comparator's pulse alone (QB and RESET, a few nanoseconds), C1 and C2 ended about
+   0.1 V apart, and the transmission gates, which conduct differently at the peak and at the trough,
+   left CR 11 mV below the triangle's mid-point (code 748, tt). The capacitors are now joined from the low
+   turn until the mid comparator turns, where C1, C2 and CR stand within a few millivolts of each other, so
+   the gates' resistance no longer weighs the mean. RESET still joins them, so that a reference that starts
+   outside the triangle, where MID never turns, is walked back into it.
+
+Systematic offset of the buffer
+   The five-transistor buffer sat 3.3 mV below CR at tt, because the diode side of its mirror held the
+   pair's drains 0.2 V apart. A 5.2 kohm rppd in the diode leg (RA) brings both drains to VREF at tt. It
+   does not track the corners: the buffer alone, with its input at 0.53 V, is off by -5.8 mV at ss_cold,
+   -28 mV at ss_hot and +4.5 mV at ff_cold (operating points of the buffer as a subcircuit). The corners
+   are not run with the new reference yet.

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from shuri import measure
+from shuri import measure, placement
 from shuri.measure import MeasureError
 from shuri.waveform import WaveformError, read_wrdata
 
@@ -328,3 +328,17 @@ def test_spike_rejects_bad_input():
     garbled[10] = np.inf
     with pytest.raises(MeasureError, match="finite"):
         measure.turn_spike(time, vsw, garbled, 0, time[-1])
+
+
+def test_worst_placement_takes_the_worse_record(tmp_path):
+    # write two records, one exact and one with a late edge
+    time = np.arange(0, 6 * PERIOD, 5e-12)
+    exact = chop_wave(time, 1e-9)
+    late = chop_wave(time, 1e-9, late_edge=5, extra=0.5e-9)
+    for name, chop in (("exact.txt", exact), ("late.txt", late)):
+        table = np.column_stack([time, triangle(time), time, chop])
+        np.savetxt(tmp_path / name, table)
+    paths = [tmp_path / "exact.txt", tmp_path / "late.txt"]
+    worst = placement.worst_placement(paths, 0.6, 1e-9)
+    assert worst == pytest.approx(100 * 0.5e-9 / PERIOD, rel=0.05)
+    assert placement.worst_placement(paths[:1], 0.6, 1e-9) == pytest.approx(0.0, abs=0.01)
