@@ -37,3 +37,11 @@ Attempt 1: reference from the triangle's own peak and trough
    of reference error at the 3.6 mV/ns slope, against about 0.85 mV that the areas of the comparator's and
    the buffer's pairs give, so the samplers or the mirrors add a share that was not traced. The run took 12 minutes 31 seconds of
    wall time on two cores.
+
+   The own row chop_band_placement runs the oscillator without mismatch at code 100 (1.329 MHz) and code
+   748 (2.936 MHz) with the held delay code and the held nominal delay of 3.811 ns:
+
+   ``signoff sim signoff/shuri.toml chop_band --corner tt --samples 0 --out build/sim/chop_band_2``
+
+   It reads 0.055% at code 100 and 0.156% at code 748, so the row reads 0.156% and is met. The two
+   transients took 16,454 and 13,937 iterations and 72 and 60 seconds of analysis (``rusage all``).
