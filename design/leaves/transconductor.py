@@ -1,6 +1,6 @@
 # Transconductor
 
-from tools.leaf_schematic import nmos, pmos, rppd, rhigh, cap_cmim
+from tools.leaf_schematic import nmos, pmos, rppd, rhigh, cap_cmim, wire_cap
 
 PORTS = [
     ("VDD", "inout"),
@@ -38,7 +38,10 @@ DEVICES = [
     cap_cmim("CCP", "gp", "VA", w="58e-6", l="58e-6", reason="5 pF coupling, bottom plate on VA"),
     cap_cmim("CCN", "gn", "VSS", w="58e-6", l="58e-6", reason="5 pF, same network on the reference gate"),
     rhigh("RHP", "gp", "vgb", w="0.5e-6", l="4000e-6", reason="11 Mohm at ff_cold: corner under 4 kHz"),
-    rhigh("RHN", "gn", "vgb", w="0.5e-6", l="4000e-6", reason="matches RHP"),
+    rhigh("RHN", "gn", "gnb", w="0.5e-6", l="4000e-6", reason="matches RHP"),
+    cap_cmim("CNB", "gnb", "VSS", w="58e-6", l="58e-6",
+             reason="5 pF: RHN's far end holds the correction, so gn droops 0.5% in a window"),
+    rhigh("RNB", "gnb", "vgb", w="0.5e-6", l="4000e-6", reason="11 Mohm: DC path for gnb"),
 
     # input pair
     pmos("MPP", "outp", "gp", "tail", "tail", w="160u", l="0.5u", ng=16,
@@ -72,10 +75,26 @@ DEVICES = [
     nmos("MSW2", "outp", "di_chopb_en", "ION", "VSS", w="8u", l="0.13u", reason="mirror of MSW1"),
     nmos("MSW3", "outn", "di_chop_en", "ION", "VSS", w="8u", l="0.13u", reason="mirror of MSW1"),
     nmos("MSW4", "outn", "di_chopb_en", "IOP", "VSS", w="8u", l="0.13u", reason="mirror of MSW1"),
-    nmos("MSD1", "outp", "di_en_b", "dump", "VSS", w="8u", l="0.13u", reason="dump while EN is low"),
-    nmos("MSD2", "outn", "di_en_b", "dump", "VSS", w="8u", l="0.13u", reason="matches MSD1"),
+    nmos("MSD1", "outp", "di_en_b", "dsp", "VSS", w="8u", l="0.13u", reason="dump while EN is low"),
+    nmos("MSD2", "outn", "di_en_b", "dsn", "VSS", w="8u", l="0.13u", reason="matches MSD1"),
+    rppd("RDP", "dsp", "dump", w="0.5e-6", l="77e-6",
+         reason="40k: offset current into a voltage for the offset loop"),
+    rppd("RDN", "dsn", "dump", w="0.5e-6", l="77e-6", reason="matches RDP"),
     cap_cmim("CDMP", "dump", "VSS", w="26e-6", l="26e-6", reason="1 pF slows the CM loop while EN is low"),
     nmos("MSDH", "dump", "EN", "vcm", "VSS", w="1u", l="0.13u", reason="parks dump at vcm while EN is high"),
+
+    # offset loop, closed while EN is low
+    pmos("MPAT", "azt", "IBIAS", "VDD", "VDD", w="1u", l="20u", reason="160 nA tail: gm near 2 uS"),
+    pmos("MPAN", "aza", "dsn", "azt", "azt", w="2u", l="4u", reason="area 8 for 0.8 mV"),
+    pmos("MPAP", "azo", "dsp", "azt", "azt", w="2u", l="4u", reason="matches MPAN"),
+    nmos("MNAD", "aza", "aza", "VSS", "VSS", w="1u", l="16u",
+         reason="narrow: diode near the output's 0.24 VDD, long for low DIBL"),
+    nmos("MNAO", "azo", "aza", "VSS", "VSS", w="1u", l="16u", reason="matches MNAD"),
+    nmos("MSZ", "azo", "di_en_b", "gn", "VSS", w="0.3u", l="0.13u",
+         reason="small: charge into gn's 5 pF under 0.1 mV"),
+    nmos("MSZB", "azo", "di_en_b", "gnb", "VSS", w="0.3u", l="0.13u", reason="matches MSZ"),
+    nmos("MSZP", "azo", "di_az_park", "vgb", "VSS", w="0.3u", l="0.13u",
+         reason="parks the output while EN is high"),
 
     # gate logic
     pmos("MPG1", "di_chop_nand", "CHOP", "VDD", "VDD", w="1u", l="0.13u", reason="NAND CHOP EN"),
@@ -100,4 +119,15 @@ DEVICES = [
          reason="fast rise: dump on before the commutator opens"),
     nmos("MNG7", "di_en_b", "EN", "VSS", "VSS", w="0.5u", l="0.13u",
          reason="slow fall: dump off after the commutator closes"),
+    pmos("MPG8", "di_az_park", "di_en_b", "VDD", "VDD", w="0.5u", l="0.5u",
+         reason="slow rise: park after MSZ opens"),
+    nmos("MNG8", "di_az_park", "di_en_b", "VSS", "VSS", w="1u", l="0.13u", reason="fast fall"),
+
+    # wire estimates
+    wire_cap("Cw_dsp", "dsp", "VSS", "5f", reason="wire estimate, 5 fF a node"),
+    wire_cap("Cw_dsn", "dsn", "VSS", "5f"),
+    wire_cap("Cw_azt", "azt", "VSS", "5f"),
+    wire_cap("Cw_aza", "aza", "VSS", "5f"),
+    wire_cap("Cw_azo", "azo", "VSS", "5f"),
+    wire_cap("Cw_park", "di_az_park", "VSS", "5f"),
 ]
