@@ -31,7 +31,7 @@ DEVICES = [
     rppd("RGB", "vgb", "VSS", w="0.5e-6", l="113e-6",
          reason="57k: pair gates at 0.24 VDD, pair VSD 0.18 V or more"),
     pmos("MPN", "nbias", "IBIAS", "VDD", "VDD", w="4u", l="2u", reason="5 uA into sink diode"),
-    nmos("MNB", "nbias", "nbias", "VSS", "VSS", w="5.25u", l="6u",
+    nmos("MNB", "nbias", "nbias", "VSS", "VSS", w="2.625u", l="6u",
          reason="5% wider than a sink unit: sets 20 uA at the drains VDS"),
 
     # input network
@@ -51,9 +51,9 @@ DEVICES = [
     pmos("MPM", "outn", "gn", "tail", "tail", w="160u", l="0.5u", ng=16, reason="matches MPP"),
 
     # current sinks
-    nmos("MNFP[3:0]", "outp", "nbias", "VSS", "VSS", w="5u", l="6u",
-         reason="20 uA fixed sink, Vov 0.2 V for low gm and offset"),
-    nmos("MNFN[3:0]", "outn", "nbias", "VSS", "VSS", w="5u", l="6u", reason="matches MNFP"),
+    nmos("MNFP[3:0]", "outp", "nbias", "VSS", "VSS", w="2.5u", l="6u",
+         reason="20 uA fixed sink, Vov near 0.3 V for low gm, offset as at 5 um"),
+    nmos("MNFN[3:0]", "outn", "nbias", "VSS", "VSS", w="2.5u", l="6u", reason="matches MNFP"),
     nmos("MNCP", "outp", "ncm", "VSS", "VSS", w="4u", l="2u",
          reason="5 uA sink set by CM loop, short for speed"),
     nmos("MNCN", "outn", "ncm", "VSS", "VSS", w="4u", l="2u", reason="matches MNCP"),
