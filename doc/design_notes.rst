@@ -376,3 +376,151 @@ Oscillator benches stopped at a turn
    0.96 us, at a turn of the oscillator, with ngspice naming the IBIAS node. The dco deck, run again alone,
    stopped at the same instant at code 170 and passed at 0.7 and 0.5 ns largest steps. The dco and chop benches
    now take 0.7 ns, and the dco bench runs a stopped deck again at 0.5 ns. Run 8 had no stop in either bench.
+
+Transconductor offset with a CHOP duty error
+--------------------------------------------
+
+The transconductor nulls its own output offset while EN is low. The dump switches then return each output
+to the dump node through 40 kohm (RDP, RDN), so an offset current appears as a voltage between dsp and dsn.
+A five-transistor amplifier of about 150 nA senses it and drives the reference gate gn and the far end of
+its bias resistor (gnb) through two small switches, until the pair's output currents are equal. When EN
+rises the switches open and gn holds the correction through the window. The amplifier's output is parked on
+vgb while EN is high, and it senses dsp and dsn rather than the outputs, so it adds no load to the
+integrator's inputs. Note that the null covers every offset ahead of the commutator (pair, sinks and gate
+leakage drops), and that the loop is closed in the operating point of every bench that starts with EN low.
+
+The case is the core_offset bench (row offset_duty_contrast, at least 10 dB). CHOP rises 0.25% of the
+period late and falls 0.25% early, so it is low 1% of the period longer than it is high. MPP's threshold is
+shifted by +5 mV and then by -5 mV (an instance parameter of the kit's transistor, which the pair takes as VA
+5 mV higher or lower). Each of the two transients runs one window without signal, which stands for the
+conversion 2% off the peak, and one window with the core_window bench's peak sine. A code is 0.12 mV of VOD,
+and a reading of 0 counts as half a code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without signal, +5 / -5 mV (codes)
+     - Peak, +5 / -5 mV (codes)
+     - Worse contrast
+     - Worse contrast without the null
+   * - tt
+     - -6.5 / +4.0
+     - 691.3 / 701.4
+     - 40.5 dB
+     - 3.4 dB
+   * - ss_hot
+     - -7.2 / +1.3
+     - 484.8 / 494.1
+     - 36.6 dB
+     - 3.5 dB
+   * - ss_cold
+     - -1.0 / +4.2
+     - 786.5 / 791.2
+     - 45.4 dB
+     - 3.8 dB
+   * - ff_cold
+     - -6.5 / +11.8
+     - 926.3 / 942.5
+     - 38.0 dB
+     - 3.1 dB
+
+The figures with the null come from `signoff sim signoff/shuri.toml core_offset --corner CORNER` on commit
+e4ea8b0. The last column comes from the same deck run with ngspice on the transconductor of commit 1e6cf98,
+where the window without signal read -279 and +278 codes at tt (-197 and +197 at ss_hot, -307 and +308 at
+ss_cold, -382 and +379 at ff_cold) and the peak 415 and 971 codes, so +5 mV is the worse sign. The runs
+without signal are not the chain's conversions 2% off the peak, whose own residue (+6 at tt in run 9) comes
+on top. At tt each run of the bench takes about 73,000 iterations and 67 s of analysis (ngspice's `rusage
+all` on the same deck with the leaf of commit 00ec7f8).
+
+The offset loop's stability was not measured as a margin. In the core_offset runs gn settles without
+ringing after each window.
+
+Residual offset of the sensing amplifier
+   With the amplifier's input on the outputs and a 2/8 um NMOS mirror, the mirror's diode sat 0.115 V below
+   the output at tt, and the loop left 0.55 mV between the pair's gates (operating point with EN low). A
+   1/16 um mirror puts the diode near the output's 0.24 VDD, and with the 40 kohm sense resistors the
+   residual is 0.04 to 0.06 mV at the four corners.
+
+Integrator margin fell with the sensing amplifier on the outputs
+   The amplifier's gates on outp and outn lowered the integrator's phase margin at tt from 75.39 to 74.76
+   degrees (loop bench). It now senses dsp and dsn, which the open dump switches isolate from the outputs
+   while EN is high, and the loop bench reads 75.37 degrees with that change alone.
+
+The held correction drooped into a ramp
+   With gn held on its 5 pF against 11 Mohm to vgb, the correction fell by about 8% over a window. The
+   commutator does not cancel a ramping offset current even at an exact duty cycle, so with the CHOP edges
+   nominal +5 and -5 mV left -3.6 and +3.5 mV of VOD (about 30 codes), more than the -2.0 and +1.9 mV that
+   the transconductor left without the loop (diagnostic transients at tt). RHN now ends on gnb, which
+   carries its own 8.4 pF and is driven with gn while EN is low. gn then moves by about 5 uV in a window
+   against 0.5 mV on gnb (core_offset deck at tt).
+
+Gate leakage drops made an offset with EN high
+   About 55 pA of gate current flows out of each pair gate at tt, 0.6 mV across 11 Mohm. With gn's path to
+   vgb twice as long as gp's, the pair read 0.69 mV of offset with EN held high, and the loop bench's
+   integrator, closed only through 1 Mohm, stopped with its outputs 0.355 V apart. RHN and RNB are now
+   5.5 Mohm each, so both gates see 11 Mohm to vgb. Doubling RHP instead cut Gm by 3.3% through the
+   resistor's own capacitance on gp (core_gm bench at tt), so it was not kept.
+
+Core figures before and after
+   CCN grew from 5 to 5.6 pF so that gn's lower resistance adds no noise, and the fixed sinks are half as
+   wide at the same current (Vov near 0.3 V), which lowers their noise. The table compares the leaf of
+   commit 1e6cf98 with that of e4ea8b0 (`signoff sim signoff/shuri.toml BENCH --corner CORNER`, core_gm with
+   `--samples 0`). With EN held high, the sampled gm_offset at tt is 0.389 mV sigma against 0.437 mV before
+   (20 samples).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - core_gm.gm_us
+        - 524.33 to 525.82
+        - 413.25 to 414.25
+        - 647.05 to 649.21
+        - 630.55 to 632.55
+      * - core_gm.hp_khz
+        - 2.1635 to 2.1588
+        - 2.0033 to 1.9987
+        - 1.3573 to 1.3556
+        - 2.7120 to 2.7049
+      * - core_gm.gm_input_nv
+        - 10.853 to 10.625
+        - 13.998 to 13.721
+        - 8.483 to 8.309
+        - 8.849 to 8.655
+      * - noise.input_nv
+        - 2.4633 to 2.4516
+        - 3.6041 to 3.5820
+        - 2.0036 to 1.9967
+        - 1.7938 to 1.7871
+      * - loop.pm_deg
+        - 75.39 to 75.49
+        - 76.04 to 76.21
+        - 81.91 to 82.01
+        - 73.98 to 74.08
+      * - loop.cm_pm_deg
+        - 66.96 to 66.97
+        - 68.27 to 68.19
+        - 69.45 to 69.42
+        - 64.55 to 64.58
+      * - loop gm_cm_pm_deg_en
+        - 94.72 to 93.78
+        - 96.92 to 96.37
+        - 96.72 to 95.90
+        - 92.87 to 91.90
+      * - loop gm_cm_pm_deg_dump
+        - 78.12 to 92.87
+        - 82.22 to 104.32
+        - 80.69 to 87.42
+        - 73.63 to 85.41
+
+   The narrower sinks cost the lowest common-mode margin 0.08 degree at ss_hot and 0.03 at ss_cold, and the
+   transconductor's own common-mode loop with EN high about 1 degree (with the null alone these read as
+   before, to 0.01 degree). On core_window at tt, VOD reads 84.07 mV against 83.42, and linearity_pct reads
+   -0.35% against +0.05%. The loop is closed during the four periods of in-phase input before the window,
+   which is the likely cause, but it was not traced. The pair's drain-source headroom there is 200.1 mV
+   against 204.9 mV.
