@@ -19,6 +19,7 @@ NOTES = [
     "VDD 1.08 to 1.32 V, 80 uA at typical",
     "Gm 0.52 mS differential at 2.89 MHz (0.41 to 0.65 mS over corners), high-pass corner 1.4 to 2.7 kHz",
     "VA 0.45 to 0.7 V DC, AC-coupled, outputs held near 0.375 VDD",
+    "Output offset nulled on gn while EN is low, held while EN is high",
 ]
 
 DEVICES = [
@@ -86,7 +87,7 @@ DEVICES = [
     nmos("MSDH", "dump", "EN", "vcm", "VSS", w="1u", l="0.13u", reason="parks dump at vcm while EN is high"),
 
     # offset loop, closed while EN is low
-    pmos("MPAT", "azt", "IBIAS", "VDD", "VDD", w="1u", l="20u", reason="160 nA tail: gm near 2 uS"),
+    pmos("MPAT", "azt", "IBIAS", "VDD", "VDD", w="1u", l="20u", reason="150 nA tail: gm near 2 uS"),
     pmos("MPAN", "aza", "dsn", "azt", "azt", w="2u", l="4u", reason="area 8 for 0.8 mV"),
     pmos("MPAP", "azo", "dsp", "azt", "azt", w="2u", l="4u", reason="matches MPAN"),
     nmos("MNAD", "aza", "aza", "VSS", "VSS", w="1u", l="16u",
