@@ -11,7 +11,7 @@ RTL := rtl/readout_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist logic pytest signoff pending test readout trim clean
+.PHONY: all netlist logic pytest signoff pending test readout trim offset-case clean
 
 all: netlist logic
 
@@ -58,6 +58,9 @@ readout: netlist
 
 trim: netlist
 	signoff sim benches/tools.toml trim --corner tt
+
+offset-case: netlist
+	signoff sim benches/tools.toml offset_case --corner tt
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ from shuri import measure
 
 def main():
     corner = Corner.from_environment()
-    found = readings(corner, ("peak", "above"))
+    found = readings(corner, ("peak", "above"), feedthrough=False)
     peak, above = found["peak"], found["above"]
     print(f"peak_code = {peak.signed}")
     print(f"above_code = {above.signed}")
