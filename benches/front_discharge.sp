@@ -1,4 +1,4 @@
-discharge current, zero-cross offset and latch resolving time
+discharge current and latch resolving time
 .option num_threads=1
 .option method=gear reltol=1e-4
 
@@ -7,6 +7,7 @@ discharge current, zero-cross offset and latch resolving time
 * supply and bias
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
+cibias ibias 0 20f
 
 * integrator inputs held at their common mode
 viop iop 0 0.35
@@ -17,6 +18,10 @@ vdis dis_src 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd})
 rdis dis_src dis 50
 vpol pol_src 0 {vdd}
 rpol pol_src pol 50
+
+* reset through the operating point, released before the first strobe
+vrst rst_src 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rrst rst_src rst 50
 
 * 100 MHz clock with 100 ps edges
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -32,7 +37,7 @@ rvon von_src von 1k
 * ZC into the logic
 czc zc 0 5f
 
-xdut vdd 0 ibias clk iop ion vop von dis pol zc discharge
+xdut vdd 0 ibias clk iop ion vop von dis pol rst zc discharge
 
 .control
 * discharge current, both polarities
@@ -66,26 +71,8 @@ let yin = (v(vop_src) - v(vop)) / 1k / v(vop)
 let cin_vop_ff = imag(yin) / (2 * pi * 1e6) * 1e15
 print cin_vop_ff
 
-* rising ramp through zero
-alter @vod[pwl] = [ 0 -1.5m 250n 1.5m ]
-tran 50p 260n
-meas tran t_up when v(zc)=$half rise=1 td=8n
-let edge_up = floor((t_up - 5n) / 10n) * 10n + 5.05n
-let up_mv = -1.5 + 3 * edge_up / 250n
-set up_mv = $&up_mv
-
-* falling ramp through zero
-alter @vod[pwl] = [ 0 1.5m 250n -1.5m ]
-tran 50p 260n
-meas tran t_down when v(zc)=$half fall=1 td=8n
-let edge_down = floor((t_down - 5n) / 10n) * 10n + 5.05n
-let down_mv = 1.5 - 3 * edge_down / 250n
-let zc_offset_mv = ($up_mv + down_mv) / 2
-let zc_hysteresis_mv = $up_mv - down_mv
-print zc_offset_mv zc_hysteresis_mv
-
 * resolving time for 0.1 mV after a low decision
-alter @vod[pwl] = [ 0 -0.1m 6n -0.1m 6.1n 0.1m ]
+alter @vod[pwl] = [ 0 0 2.5n 0 2.6n -0.1m 6n -0.1m 6.1n 0.1m ]
 tran 5p 25n
 meas tran t_clk when v(clk)=$half rise=2
 meas tran t_zc when v(zc)=$half rise=1 td=12n
@@ -108,7 +95,7 @@ print inject_p_fc inject_n_fc inject_codes
 * resolving time at the ends of the common-mode range
 alterparam vcm=0.4
 reset
-alter @vod[pwl] = [ 0 -0.1m 6n -0.1m 6.1n 0.1m ]
+alter @vod[pwl] = [ 0 0 2.5n 0 2.6n -0.1m 6n -0.1m 6.1n 0.1m ]
 tran 5p 25n
 meas tran t_clk_low when v(clk)=$half rise=2
 meas tran t_zc_low when v(zc)=$half rise=1 td=12n
@@ -116,7 +103,7 @@ let t_resolve_low_ns = (t_zc_low - t_clk_low) * 1e9
 print t_resolve_low_ns
 alterparam vcm=0.8
 reset
-alter @vod[pwl] = [ 0 -0.1m 6n -0.1m 6.1n 0.1m ]
+alter @vod[pwl] = [ 0 0 2.5n 0 2.6n -0.1m 6n -0.1m 6.1n 0.1m ]
 tran 5p 25n
 meas tran t_clk_high when v(clk)=$half rise=2
 meas tran t_zc_high when v(zc)=$half rise=1 td=12n

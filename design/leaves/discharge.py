@@ -1,6 +1,6 @@
 # Discharge
 
-from tools.leaf_schematic import nmos, pmos, rhigh, wire_cap
+from tools.leaf_schematic import cap_cmim, nmos, pmos, rhigh, wire_cap
 
 PORTS = [
     ("VDD", "inout"),
@@ -13,6 +13,7 @@ PORTS = [
     ("VON", "in"),
     ("DIS", "in"),
     ("POL", "in"),
+    ("RST", "in"),
     ("ZC", "out"),
 ]
 
@@ -21,7 +22,8 @@ NOTES = [
     "VDD 1.08 to 1.32 V, about 25 uA at typical, IBIAS 10 uA out of the pin\n"
     "I_DIS = IBIAS / 300 (33 nA) into IOP and out of ION with DIS and POL high, reversed with POL low,\n"
     "parked on ndump with DIS low. IOP and ION at 0.35 V (virtual ground of the integrator)\n"
-    "ZC: preamplifier (gain 9, VOP and VON from 0.4 to 0.8 V) and a latch strobed on CLK rising, high when VOP > VON",
+    "ZC: preamplifier (gain 9, VOP and VON from 0.4 to 0.8 V), offset stored on CAZP and CAZN while RST is high,\n"
+    "isolation stage (gain 4) and a latch strobed on CLK rising, high when VOP > VON",
 ]
 
 DEVICES = [
@@ -76,22 +78,46 @@ DEVICES = [
     pmos("MPTAIL[3:0]", "ntail", "IBIAS", "VDD", "VDD", w="2u", l="2u", reason="4 uA for the preamplifier"),
     nmos("MNTAILREF", "ntail", "ntail", "VSS", "VSS", w="10u", l="0.5u",
          reason="wide, tail VDsat below 0.1 V"),
-    nmos("MNTAIL", "ncommon", "ntail", "VSS", "VSS", w="10u", l="0.5u", reason="preamplifier tail, 4 uA"),
-    nmos("MNPREP", "pre_n", "VOP", "ncommon", "VSS", w="2u", l="1u",
-         reason="weak inversion, works down to\n0.4 V common mode, 18 fF input"),
-    nmos("MNPREN", "pre_p", "VON", "ncommon", "VSS", w="2u", l="1u"),
-    rhigh("RPREP", "VDD", "pre_p", w="0.5u", l="50u", reason="150 k, gain 9 at 2 uA"),
-    rhigh("RPREN", "VDD", "pre_n", w="0.5u", l="50u"),
+    nmos("MNTAIL[1:0]", "ncommon", "ntail", "VSS", "VSS", w="10u", l="0.5u", reason="preamplifier tail, 8 uA"),
+    nmos("MNPREP", "pre_n", "VOP", "ncommon", "VSS", w="6u", l="1u", ng=2,
+         reason="weak inversion for gain, works\ndown to 0.4 V common mode"),
+    nmos("MNPREN", "pre_p", "VON", "ncommon", "VSS", w="6u", l="1u", ng=2),
+    rhigh("RPREP", "VDD", "pre_p", w="0.5u", l="32u", reason="100 k, gain 8 at 4 uA,\nsettles CAZP in 200 ns"),
+    rhigh("RPREN", "VDD", "pre_n", w="0.5u", l="32u"),
+
+    # offset storage while RST is high
+    pmos("MPAZ", "az_b", "RST", "VDD", "VDD", w="0.6u", l="0.13u", reason="switch drive, minimum size"),
+    nmos("MNAZ", "az_b", "RST", "VSS", "VSS", w="0.3u", l="0.13u"),
+    cap_cmim("CAZP", "pre_p", "az_p", w="10u", l="10u",
+             reason="150 fF, kT/C and switch charge\nunder 0.05 mV at the input"),
+    cap_cmim("CAZN", "pre_n", "az_n", w="10u", l="10u"),
+    pmos("MSAZP", "az_p", "az_b", "vref", "VDD", w="0.5u", l="0.13u",
+         reason="60 k at ss_cold, settles\nwithin the 200 ns of reset"),
+    pmos("MSAZN", "az_n", "az_b", "vref", "VDD", w="0.5u", l="0.13u"),
+    rhigh("RREFTOP", "VDD", "vref", w="0.5u", l="88u", reason="vref at 0.6 VDD, where\nthe PMOS switches conduct"),
+    rhigh("RREFBOT", "vref", "VSS", w="0.5u", l="132u", reason="2 uA divider"),
+
+    # isolation stage between preamplifier and latch
+    nmos("MNTAIL2[1:0]", "ncommon2", "ntail", "VSS", "VSS", w="10u", l="0.5u", reason="8 uA, two copies of MNTAIL"),
+    nmos("MNAMPP", "cas_n", "az_p", "ncommon2", "VSS", w="8u", l="1u", ng=2,
+         reason="8 um2 for 2 mV offset,\ndivided by the preamplifier's gain"),
+    nmos("MNAMPN", "cas_p", "az_n", "ncommon2", "VSS", w="8u", l="1u", ng=2),
+    nmos("MNCASP", "amp_n", "VDD", "cas_n", "VSS", w="4u", l="0.5u",
+         reason="cascode, keeps the latch kick\noff the storage nodes"),
+    nmos("MNCASN", "amp_p", "VDD", "cas_p", "VSS", w="4u", l="0.5u"),
+    rhigh("RAMPP", "VDD", "amp_p", w="0.5u", l="16u", reason="50 k, gain 4, latch kick\nrecovers in about 1 ns"),
+    rhigh("RAMPN", "VDD", "amp_n", w="0.5u", l="16u"),
 
     # strobed latch
     nmos("MNLATCH", "sa_tail", "CLK", "VSS", "VSS", w="1u", l="0.13u", reason="strobe on CLK rising"),
-    nmos("MNLATP", "sa_x", "pre_p", "sa_tail", "VSS", w="2u", l="0.2u",
-         reason="latch input pair, area for\n0.6 mV input-referred offset"),
-    nmos("MNLATN", "sa_y", "pre_n", "sa_tail", "VSS", w="2u", l="0.2u"),
-    nmos("MNCROSSX", "do_set_b", "do_reset_b", "sa_x", "VSS", w="0.5u", l="0.13u", reason="regeneration"),
-    nmos("MNCROSSY", "do_reset_b", "do_set_b", "sa_y", "VSS", w="0.5u", l="0.13u"),
-    pmos("MPCROSSX", "do_set_b", "do_reset_b", "VDD", "VDD", w="0.5u", l="0.13u"),
-    pmos("MPCROSSY", "do_reset_b", "do_set_b", "VDD", "VDD", w="0.5u", l="0.13u"),
+    nmos("MNLATP", "sa_x", "amp_p", "sa_tail", "VSS", w="4u", l="0.4u",
+         reason="latch input pair, 4 mV offset\ndivided by both gains"),
+    nmos("MNLATN", "sa_y", "amp_n", "sa_tail", "VSS", w="4u", l="0.4u"),
+    nmos("MNCROSSX", "do_set_b", "do_reset_b", "sa_x", "VSS", w="2u", l="0.26u",
+         reason="regeneration, area for about\n8 mV of latch offset"),
+    nmos("MNCROSSY", "do_reset_b", "do_set_b", "sa_y", "VSS", w="2u", l="0.26u"),
+    pmos("MPCROSSX", "do_set_b", "do_reset_b", "VDD", "VDD", w="2u", l="0.26u"),
+    pmos("MPCROSSY", "do_reset_b", "do_set_b", "VDD", "VDD", w="2u", l="0.26u"),
     pmos("MPPRECHX", "do_set_b", "CLK", "VDD", "VDD", w="0.3u", l="0.13u",
          reason="precharge while CLK is low"),
     pmos("MPPRECHY", "do_reset_b", "CLK", "VDD", "VDD", w="0.3u", l="0.13u"),
@@ -126,6 +152,15 @@ DEVICES = [
     wire_cap("Cw_pre_p", "pre_p", "VSS", "5f", reason="wire estimate, 5 fF a node"),
     wire_cap("Cw_pre_n", "pre_n", "VSS", "5f"),
     wire_cap("Cw_ncommon", "ncommon", "VSS", "5f"),
+    wire_cap("Cw_az_b", "az_b", "VSS", "5f"),
+    wire_cap("Cw_az_p", "az_p", "VSS", "5f"),
+    wire_cap("Cw_az_n", "az_n", "VSS", "5f"),
+    wire_cap("Cw_vref", "vref", "VSS", "5f"),
+    wire_cap("Cw_ncommon2", "ncommon2", "VSS", "5f"),
+    wire_cap("Cw_cas_p", "cas_p", "VSS", "5f"),
+    wire_cap("Cw_cas_n", "cas_n", "VSS", "5f"),
+    wire_cap("Cw_amp_p", "amp_p", "VSS", "5f"),
+    wire_cap("Cw_amp_n", "amp_n", "VSS", "5f"),
     wire_cap("Cw_sa_tail", "sa_tail", "VSS", "5f"),
     wire_cap("Cw_sa_x", "sa_x", "VSS", "5f"),
     wire_cap("Cw_sa_y", "sa_y", "VSS", "5f"),

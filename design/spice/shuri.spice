@@ -30,7 +30,7 @@ xamp VDD VSS ib_amp VIN VRET va input_amp
 xcore VDD VSS ib_gm ib_int va CHOP chopb EN RST iop ion vop von core
 
 * dual-slope discharge and zero cross
-xdis VDD VSS ib_dis ZC_CLK iop ion vop von DIS POL ZC discharge
+xdis VDD VSS ib_dis ZC_CLK iop ion vop von DIS POL RST ZC discharge
 
 * estimated wire loads between blocks
 Cw_ib_osc ib_osc VSS 20f
