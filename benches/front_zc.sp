@@ -37,16 +37,15 @@ czc zc 0 5f
 
 xdut vdd 0 ibias clk iop ion vop von dis pol rst zc discharge
 
-.save v(vdd) i(vdd) v(xdut.vref) v(xdut.ncommon) v(xdut.ncommon2) v(zc) v(clk) v(od) v(xdut.pre_p) v(xdut.pre_n) v(xdut.az_p) v(xdut.az_n) v(xdut.amp_p) v(xdut.amp_n)
+.save v(vdd) v(xdut.vref) v(xdut.ncommon) v(xdut.ncommon2) v(zc) v(clk) v(od) v(xdut.pre_p) v(xdut.pre_n) v(xdut.az_p) v(xdut.az_n) v(xdut.amp_p) v(xdut.amp_n)
 
 .control
 op
 let supply = v(vdd)
 let half = supply / 2
 set half = $&half
-let idle_ua = -i(vdd) * 1e6
 let vref_v = v(xdut.vref)
-print idle_ua vref_v
+print vref_v
 
 * The integrator comes out of the last conversion at 60 mV, is reset to zero with the storage switches closed,
 * then holds 60 mV of the other sign for 5 us before the ramp, so settling and hold are both in the figure.
