@@ -376,3 +376,106 @@ Oscillator benches stopped at a turn
    0.96 us, at a turn of the oscillator, with ngspice naming the IBIAS node. The dco deck, run again alone,
    stopped at the same instant at code 170 and passed at 0.7 and 0.5 ns largest steps. The dco and chop benches
    now take 0.7 ns, and the dco bench runs a stopped deck again at 0.5 ns. Run 8 had no stop in either bench.
+
+Zero-cross offset storage
+-------------------------
+
+The zero-cross comparator in the discharge leaf is now three stages. The preamplifier (an NMOS pair of 6/1 um
+at 4 uA a side into 100 kohm of rhigh, gain about 6.5 at the integrator's 0.375 VDD common mode) drives two
+150 fF cap_cmim (CAZP and CAZN). While RST is high, two PMOS switches hold the far plates (az_p and az_n) at
+vref, 0.6 VDD from an rhigh divider, so the capacitors store the preamplifier's output at the integrator's
+reset state. The integrator shorts each input to its output during reset, so VOP and VON then differ only by
+its own input offset, and the comparator afterwards trips where the charge on the integrating capacitors is
+zero, which removes that offset as well. RST is the logic's reset of the integrator (20 clocks before every
+window), so the readout's logic is unchanged. The switches open one inverter delay after RST falls, which
+should be after the integrator's reset switches, although no run has resolved that order.
+
+A cascoded NMOS stage (8/1 um pair at 4 uA a side, 65 kohm loads, gain about 5) follows the storage nodes
+and drives the StrongARM latch, so the latch's kick stays off the storage nodes and the preamplifier. The
+offset that remains is the second stage's and the latch's, divided by the gain ahead of each, with the
+capacitive division of about 0.75 at az_p and az_n.
+
+You can measure the residual offset with the front_zc bench (benches/front_zc.sp). The bench holds VOD at
+60 mV, resets it to zero with RST high for 200 ns, holds 60 mV of the other sign for 5 us with the latch
+idle, and then ramps VOD by 10 mV/us through zero while the latch is strobed at 100 MHz. The offset is the
+mean of the trip points of a rising and a falling ramp, read at the strobe edges (0.1 mV apart), and the
+hysteresis is their difference, which includes the strobe step and the preamplifier's lag.
+
+.. list-table:: Zero-cross figures on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Offset after storage, sigma of 20 mismatch samples (front_zc.zc_offset_mv)
+     - 0.737 mV, -1.15 to +1.20 mV
+     -
+     -
+     -
+   * - Offset without mismatch
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Hysteresis, both ramps (front_zc.zc_hysteresis_mv)
+     - 0.10 mV
+     - 0.10 mV
+     - 0.50 mV
+     - 0.10 mV
+   * - Preamplifier output kick at a strobe (front_zc.pre_kick_mv)
+     - 11.5 mV
+     - 8.2 mV
+     - 4.1 mV
+     - 16.4 mV
+   * - Time until the kick is within 1 mV (front_zc.pre_recover_ns)
+     - 7.4 ns
+     - 7.6 ns
+     - 7.5 ns
+     - 6.9 ns
+
+At 0.135 mV of VOD a code, 0.737 mV is 5.5 codes, against about 41 codes for the 5.6 mV of the comparator
+without storage. The tt row comes from `signoff sim signoff/shuri.toml front_zc --corner tt -j 2`, and the
+other corners from the same command with `--corner ss_hot`, `ss_cold` or `ff_cold` and `--samples 0`. The
+hysteresis of 0.5 mV at ss_cold is a lag of about 25 ns at the bench's ramp, which shortens every reading at
+that corner by about two codes whatever its sign. The kick figures are the preamplifier's positive output
+after the strobe 3.5 mV below the crossing, and before storage the latch kicked that output from 1.15 to
+1.51 V. `signoff sim signoff/shuri.toml front_discharge --corner tt --samples 0` gives 0.0506 mA of supply
+current (0.0306 mA before), a resolving time of 0.83 ns for 0.1 mV, and 50.4 fF of input capacitance on VOP
+(17.5 fF before).
+
+Preamplifier gain at the integrator's common mode
+   The first cut kept the 2/1 um preamplifier at 2 uA a side into 150 kohm. At the 0.45 V common mode of the
+   integrator's outputs its gain was 4.4, not 9, and the capacitive division at the storage nodes was 0.71,
+   so the second stage's offset stood out, and the first six mismatch samples at tt read -1.1 to +1.75 mV
+   (the run was stopped there). The pair is now 6/1 um, which is close to weak inversion at 4 uA.
+
+Preamplifier lag
+   With 200 kohm loads, the trip came two strobes after the crossing on both ramps (hysteresis 0.5 mV at tt),
+   because the loads and the storage capacitors made a time constant of about 10 ns. The loads are 100 kohm
+   at twice the current, which keeps the gain, and the hysteresis at tt is the 0.1 mV strobe step.
+
+Latch offset set the residual
+   With the preamplifier fixed, eight samples still read -2.2 to +1.6 mV. In the worst sample the latch's
+   input (the second stage's output) read -55 mV at the trip, while the second stage's own offset was
+   -2.9 mV at its output during reset, so the latch's 0.5/0.13 um cross-coupled pairs dominated. They are now
+   2/0.26 um, which brought that sample to -1.15 mV and the latch's input at the trip to -29 mV. The latch
+   input pair grew from 2/0.2 um to 4/0.4 um for the same reason.
+
+Collapsed time step at a strobe
+   One mismatch sample stopped at a strobe with "trouble with node ibias". The bench fed IBIAS from an ideal
+   current source with no capacitance on the node. Both discharge benches now put 20 fF on IBIAS, which is
+   the wire load of ib_dis in the macro.
+
+Supply current in the operating point
+   The operating-point supply current of the offset bench ranged from 35.7 to 64.1 uA over the mismatch
+   samples, because the hold latch has no defined state in the operating point (see the tool notes on
+   latches). The bench no longer prints it, and the supply current is taken from front_discharge's transient.
+
+Leakage of the storage nodes
+   az_p and az_n swing with the preamplifier's output, about 0.3 V each way when it is driven to its limit, so
+   their switches leak differently on the two sides while a large VOD is held. At ss_hot the 5 us hold at
+   60 mV left the trip point within the 0.1 mV strobe step. The hold of a conversion at the peak is about
+   twice as long, and a long hold shortens readings of both signs alike, as the lag does, without moving the
+   sign of a reading near zero.
