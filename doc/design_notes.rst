@@ -479,3 +479,12 @@ Leakage of the storage nodes
    60 mV left the trip point within the 0.1 mV strobe step. The hold of a conversion at the peak is about
    twice as long, and a long hold shortens readings of both signs alike, as the lag does, without moving the
    sign of a reading near zero.
+
+`signoff sim benches/tools.toml readout --corner tt --out build/sim/readout` on this design read -594 at the
+peak and 0 at 2% above it, with a contrast of 61.5 dB, against -595, 0 and 61.5 dB before the change. VOD
+stayed at 0 from the start of reset to the start of the window in both conversions, which confirms that
+the integrator holds VOP and VON together during reset. The peak conversion took 45,200 time points and
+155,994 transient iterations (44,796 and 154,504 before), and the conversion 2% above 23,634 points and
+81,681 iterations, so the storage and the second stage cost nothing that can be seen in the time step. The
+run took 20 minutes of wall time and 31.7 CPU-minutes on a machine shared with other runs, with 1,084 s of
+analysis for the peak conversion and 619 s for the other.
