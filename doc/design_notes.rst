@@ -443,7 +443,9 @@ that corner by about two codes whatever its sign. The kick figures are the pream
 after the strobe 3.5 mV below the crossing, and before storage the latch kicked that output from 1.15 to
 1.51 V. `signoff sim signoff/shuri.toml front_discharge --corner tt --samples 0` gives 0.0506 mA of supply
 current (0.0306 mA before), a resolving time of 0.83 ns for 0.1 mV, and 50.4 fF of input capacitance on VOP
-(17.5 fF before).
+(17.5 fF before). The same bench with `--corner ss_hot`, `ss_cold` and `ff_cold` and `--samples 0` resolves
+0.1 mV in 1.44, 1.35 and 0.52 ns, with 50.1, 42.0 and 54.9 uA of supply current and 45.8, 56.9 and 55.1 fF
+on VOP.
 
 Preamplifier gain at the integrator's common mode
    The first cut kept the 2/1 um preamplifier at 2 uA a side into 150 kohm. At the 0.45 V common mode of the
@@ -481,9 +483,10 @@ Leakage of the storage nodes
    sign of a reading near zero.
 
 `signoff sim benches/tools.toml readout --corner tt --out build/sim/readout` on this design read -594 at the
-peak and 0 at 2% above it, with a contrast of 61.5 dB, against -595, 0 and 61.5 dB before the change. VOD
-stayed at 0 from the start of reset to the start of the window in both conversions, which confirms that
-the integrator holds VOP and VON together during reset. The peak conversion took 45,200 time points and
+peak and 0 at 2% above it, with a contrast of 61.5 dB, against -595, 0 and 61.5 dB before the change. In
+both conversions, which have no mismatch, VOD stayed at zero from the start of reset to the start of the
+window, so the integrator holds VOP and VON together through reset. With mismatch they differ there by the
+integrator's input offset, which the storage then removes too, and no conversion with mismatch was run. The peak conversion took 45,200 time points and
 155,994 transient iterations (44,796 and 154,504 before), and the conversion 2% above 23,634 points and
 81,681 iterations, so the storage and the second stage cost nothing that can be seen in the time step. The
 run took 20 minutes of wall time and 31.7 CPU-minutes on a machine shared with other runs, with 1,084 s of
