@@ -19,11 +19,11 @@ PORTS = [
 
 NOTES = [
     "Discharge",
-    "VDD 1.08 to 1.32 V, about 25 uA at typical, IBIAS 10 uA out of the pin\n"
+    "VDD 1.08 to 1.32 V, about 51 uA at typical, IBIAS 10 uA out of the pin\n"
     "I_DIS = IBIAS / 300 (33 nA) into IOP and out of ION with DIS and POL high, reversed with POL low,\n"
     "parked on ndump with DIS low. IOP and ION at 0.35 V (virtual ground of the integrator)\n"
-    "ZC: preamplifier (gain 9, VOP and VON from 0.4 to 0.8 V), offset stored on CAZP and CAZN while RST is high,\n"
-    "isolation stage (gain 4) and a latch strobed on CLK rising, high when VOP > VON",
+    "ZC: preamplifier (gain 6.5, VOP and VON from 0.4 to 0.8 V), offset stored on CAZP and CAZN while RST is high,\n"
+    "cascoded isolation stage (gain 5) and a latch strobed on CLK rising, high when VOP > VON",
 ]
 
 DEVICES = [
@@ -82,7 +82,7 @@ DEVICES = [
     nmos("MNPREP", "pre_n", "VOP", "ncommon", "VSS", w="6u", l="1u", ng=2,
          reason="weak inversion for gain, works\ndown to 0.4 V common mode"),
     nmos("MNPREN", "pre_p", "VON", "ncommon", "VSS", w="6u", l="1u", ng=2),
-    rhigh("RPREP", "VDD", "pre_p", w="0.5u", l="32u", reason="100 k, gain 8 at 4 uA,\nsettles CAZP in 200 ns"),
+    rhigh("RPREP", "VDD", "pre_p", w="0.5u", l="32u", reason="100 k, gain 6.5 at 4 uA,\nsettles CAZP in 200 ns"),
     rhigh("RPREN", "VDD", "pre_n", w="0.5u", l="32u"),
 
     # offset storage while RST is high
@@ -105,7 +105,7 @@ DEVICES = [
     nmos("MNCASP", "amp_n", "VDD", "cas_n", "VSS", w="4u", l="0.5u",
          reason="cascode, keeps the latch kick\noff the storage nodes"),
     nmos("MNCASN", "amp_p", "VDD", "cas_p", "VSS", w="4u", l="0.5u"),
-    rhigh("RAMPP", "VDD", "amp_p", w="0.5u", l="16u", reason="50 k, gain 4, latch kick\nrecovers in about 1 ns"),
+    rhigh("RAMPP", "VDD", "amp_p", w="0.5u", l="16u", reason="65 k, gain 5, low enough\nfor the latch kick to recover"),
     rhigh("RAMPN", "VDD", "amp_n", w="0.5u", l="16u"),
 
     # strobed latch
@@ -114,7 +114,7 @@ DEVICES = [
          reason="latch input pair, 4 mV offset\ndivided by both gains"),
     nmos("MNLATN", "sa_y", "amp_n", "sa_tail", "VSS", w="4u", l="0.4u"),
     nmos("MNCROSSX", "do_set_b", "do_reset_b", "sa_x", "VSS", w="2u", l="0.26u",
-         reason="regeneration, area for about\n8 mV of latch offset"),
+         reason="regeneration, sized up for matching,\nthe latch offset set the residual"),
     nmos("MNCROSSY", "do_reset_b", "do_set_b", "sa_y", "VSS", w="2u", l="0.26u"),
     pmos("MPCROSSX", "do_set_b", "do_reset_b", "VDD", "VDD", w="2u", l="0.26u"),
     pmos("MPCROSSY", "do_reset_b", "do_set_b", "VDD", "VDD", w="2u", l="0.26u"),
