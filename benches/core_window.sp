@@ -34,8 +34,8 @@ xdut vdd 0 ib_gm ib_int va chop chopb en rst iop ion vop von core
 * discharge source and zero-cross preamplifier
 cdisp iop 0 20f
 cdisn ion 0 20f
-cprep vop 0 20f
-cpren von 0 20f
+cprep vop 0 50f
+cpren von 0 50f
 
 .save v(iop) v(ion) v(vop) v(von) v(vdd) v(xdut.xgm.outp) v(xdut.xgm.outn) v(xdut.xgm.tail) v(xdut.xint.tail)
 

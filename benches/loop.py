@@ -128,8 +128,8 @@ xdut VDD 0 IB_GM IB_INT VA CHOP CHOPB EN RST IOP ION VOP VON core
 * discharge source and zero-cross preamplifier
 cdisp IOP 0 20f
 cdisn ION 0 20f
-cprep VOP 0 20f
-cpren VON 0 20f
+cprep VOP 0 50f
+cpren VON 0 50f
 
 * keep the integrator's DC point defined, corner near 30 kHz
 rdcp VOP IOP 1meg
