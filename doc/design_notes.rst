@@ -140,7 +140,7 @@ Transient stopped in the CHOP delay line
    after the start, inside the first-cut CHOP delay line (single-bench run). The line alone, driven by the mid
    comparator from a triangle, stopped at its first falling edge. Its 16 unit chains and transmission gates had
    only device capacitance on their inner nodes. Every inner node of osc_comparator, osc_latch and chop_delay
-   now carries a 5 fF wire estimate (Cw_), and the line is two RC stages, so both cases run through.
+   now carries a 5 fF wire estimate (``Cw_``), and the line is two RC stages, so both cases run through.
 
 Oscillator stopped at a turn
    At ss_cold and ff_cold with reltol=1e-3, the 12 us run at code 783 stopped at a turn after 1 to 11 us, each
