@@ -80,5 +80,8 @@ let contrast_db = 0.5*(contrast_plus_db + contrast_minus_db - abs(contrast_plus_
 print contrast_plus_db
 print contrast_minus_db
 print contrast_db
+
+* cost of the runs above
+rusage all
 .endc
 .end

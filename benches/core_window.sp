@@ -113,5 +113,8 @@ let quadrature_pct = 100*vod_quadrature/tran3.vod_square
 let square_mv = tran3.vod_square*1e3
 print square_mv
 print quadrature_pct
+
+* cost of the runs above
+rusage all
 .endc
 .end

@@ -109,5 +109,8 @@ meas tran t_clk_high when v(clk)=$half rise=2
 meas tran t_zc_high when v(zc)=$half rise=1 td=12n
 let t_resolve_high_ns = (t_zc_high - t_clk_high) * 1e9
 print t_resolve_high_ns
+
+* cost of the runs above
+rusage all
 .endc
 .end

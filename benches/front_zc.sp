@@ -49,35 +49,40 @@ print vref_v
 
 * The integrator comes out of the last conversion at 60 mV, is reset to zero with the storage switches closed,
 * then holds 60 mV of the other sign for 5 us before the ramp, so settling and hold are both in the figure.
+* Each strobe costs a few hundred iterations, so the ramps step 0.2 mV a clock over +-4 mV, 5 sigma of the
+* residual offset.
 
 * rising ramp through zero after a negative hold
-alter @vod[pwl] = [ 0 60m 2n 60m 12n 0 300n 0 310n -60m 5.3u -60m 5.31u -5m 6.31u 5m ]
-tran 0.5n 6.32u 0 2n
+alter @vod[pwl] = [ 0 60m 2n 60m 12n 0 300n 0 310n -60m 5.3u -60m 5.31u -4m 5.71u 4m ]
+tran 0.5n 5.72u 0 2n
 meas tran t_up when v(zc)=$half rise=1 td=5.3u
 let edge_up = floor((t_up - 5.305u) / 10n) * 10n + 5.30505u
-let up_mv = -5 + 10 * (edge_up - 5.31u) / 1u
+let up_mv = -4 + 20 * (edge_up - 5.31u) / 1u
 set up_mv = $&up_mv
 let az_diff = v(xdut.az_p) - v(xdut.az_n)
 meas tran az_in_up find az_diff at=5.29u
 
 * kick of one strobe on the preamplifier output, 3.5 mV below the crossing
-meas tran pre_before find v(xdut.pre_p) at=5.6045u
+meas tran pre_before find v(xdut.pre_p) at=5.3345u
 let pre_step = abs(v(xdut.pre_p) - pre_before)
-meas tran pre_kick max pre_step from=5.605u to=5.6145u
-meas tran pre_last when pre_step=1m fall=last from=5.605u to=5.6145u
+meas tran pre_kick max pre_step from=5.335u to=5.3445u
+meas tran pre_last when pre_step=1m fall=last from=5.335u to=5.3445u
 let pre_kick_mv = pre_kick * 1e3
-let pre_recover_ns = (pre_last - 5.605u) * 1e9
+let pre_recover_ns = (pre_last - 5.335u) * 1e9
 print pre_kick_mv pre_recover_ns
 
 * falling ramp through zero after a positive hold
-alter @vod[pwl] = [ 0 -60m 2n -60m 12n 0 300n 0 310n 60m 5.3u 60m 5.31u 5m 6.31u -5m ]
-tran 0.5n 6.32u 0 2n
+alter @vod[pwl] = [ 0 -60m 2n -60m 12n 0 300n 0 310n 60m 5.3u 60m 5.31u 4m 5.71u -4m ]
+tran 0.5n 5.72u 0 2n
 meas tran t_down when v(zc)=$half fall=1 td=5.3u
 let edge_down = floor((t_down - 5.305u) / 10n) * 10n + 5.30505u
-let down_mv = 5 - 10 * (edge_down - 5.31u) / 1u
+let down_mv = 4 - 20 * (edge_down - 5.31u) / 1u
 
 let zc_offset_mv = ($up_mv + down_mv) / 2
 let zc_hysteresis_mv = $up_mv - down_mv
 print zc_offset_mv zc_hysteresis_mv
+
+* cost of the runs above
+rusage all
 .endc
 .end
