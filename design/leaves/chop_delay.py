@@ -13,23 +13,21 @@ PORTS = [
 
 NOTES = [
     "CHOP delay, two equal rppd and cap_cmim stages, DLY[3:0] adds binary-weighted capacitors to both\n"
-    "0.2 ns a code at typical, CHOP about 3.8 to 6.8 ns after the mid crossing of VSW\n"
-    "the stages see opposite edges, so rising and falling delays match\n"
+    "0.2 ns a code at typical, about 0.5 ns at code 0 from IN to CHOP\n"
+    "the first receiver drives the second stage, so the stages see opposite edges\n"
+    "and rising and falling delays match\n"
     "CHOP and CHOPB drive 100 fF each",
 ]
 
-def stage(index, source, node, out):
-    # driver, resistor and receiver of one RC stage
+def stage(index, driver, node, out):
+    # resistor, capacitor bank and receiver of one RC stage
     first = index == 1
     devices = [
-        pmos(f"MPD{index}", f"d{index}", source, "VDD", "VDD", w="4u", l="0.13u",
-             reason="driver, a few hundred ohm against the 1.3 k" if first else ""),
-        nmos(f"MND{index}", f"d{index}", source, "VSS", "VSS", w="2u", l="0.13u"),
-        rppd(f"RD{index}", f"d{index}", node, w="2e-6", l="10e-6",
-             reason="1.3 k, same rppd and width as the amplifier load" if first else ""),
-        pmos(f"MPR{index}", out, node, "VDD", "VDD", w="1u", l="0.13u",
-             reason="receiver, threshold near VDD / 2" if first else ""),
-        nmos(f"MNR{index}", out, node, "VSS", "VSS", w="0.5u", l="0.13u"),
+        rppd(f"RD{index}", driver, node, w="2e-6", l="7e-6",
+             reason="0.9 k, 0.2 ns a code with the 73 fF unit" if first else ""),
+        pmos(f"MPR{index}", out, node, "VDD", "VDD", w="4u" if first else "1u", l="0.13u",
+             reason="receiver, drives the second stage" if first else "receiver, threshold near VDD / 2"),
+        nmos(f"MNR{index}", out, node, "VSS", "VSS", w="2u" if first else "0.5u", l="0.13u"),
     ]
 
     # binary capacitor bank
@@ -46,8 +44,7 @@ def stage(index, source, node, out):
             cap_cmim(f"C{index}_{bit}", top, "VSS", w=side, l=side,
                      reason=f"{scale} x 73 fF" if first else ""),
         ]
-    devices.append(wire_cap(f"Cw_d{index}", f"d{index}", "VSS", "5f", reason="wire estimate" if first else ""))
-    devices.append(wire_cap(f"Cw_{node}", node, "VSS", "5f"))
+    devices.append(wire_cap(f"Cw_{node}", node, "VSS", "5f", reason="wire estimate" if first else ""))
     devices.append(wire_cap(f"Cw_{out}", out, "VSS", "5f"))
     return devices
 
@@ -63,28 +60,21 @@ DEVICES = [
     pmos("MPB3", "dlyb3", "DLY[3]", "VDD", "VDD", w="0.6u", l="0.13u"),
     nmos("MNB3", "dlyb3", "DLY[3]", "VSS", "VSS", w="0.3u", l="0.13u"),
 
+    # input driver
+    pmos("MPD", "d1", "IN", "VDD", "VDD", w="4u", l="0.13u", reason="driver, a few hundred ohm against the 0.9 k"),
+    nmos("MND", "d1", "IN", "VSS", "VSS", w="2u", l="0.13u"),
+    wire_cap("Cw_d1", "d1", "VSS", "5f", reason="wire estimate"),
+
     # two RC stages of opposite polarity
-    *stage(1, "IN", "r1", "s1"),
-    pmos("MPX", "x1", "s1", "VDD", "VDD", w="1u", l="0.13u",
-         reason="inverts, so the second stage sees\nthe other edge of the first"),
-    nmos("MNX", "x1", "s1", "VSS", "VSS", w="0.5u", l="0.13u"),
-    wire_cap("Cw_x1", "x1", "VSS", "5f"),
-    *stage(2, "x1", "r2", "s2"),
+    *stage(1, "d1", "r1", "s1"),
+    *stage(2, "s1", "r2", "s2"),
 
     # output buffers
-    pmos("MPO1", "ob", "s2", "VDD", "VDD", w="1u", l="0.13u", reason="output buffers, 100 fF each"),
-    nmos("MNO1", "ob", "s2", "VSS", "VSS", w="0.5u", l="0.13u"),
-    pmos("MPO2", "CHOPB", "ob", "VDD", "VDD", w="4u", l="0.13u"),
-    nmos("MNO2", "CHOPB", "ob", "VSS", "VSS", w="2u", l="0.13u"),
-    pmos("MPO3", "oc1", "s2", "VDD", "VDD", w="0.6u", l="0.13u"),
-    nmos("MNO3", "oc1", "s2", "VSS", "VSS", w="0.3u", l="0.13u"),
-    pmos("MPO4", "oc2", "oc1", "VDD", "VDD", w="1u", l="0.13u"),
-    nmos("MNO4", "oc2", "oc1", "VSS", "VSS", w="0.5u", l="0.13u"),
-    pmos("MPO5", "CHOP", "oc2", "VDD", "VDD", w="4u", l="0.13u"),
-    nmos("MNO5", "CHOP", "oc2", "VSS", "VSS", w="2u", l="0.13u"),
-
-    # wire loads
+    pmos("MPO1", "CHOP", "s2", "VDD", "VDD", w="4u", l="0.13u", reason="output buffers, 100 fF each"),
+    nmos("MNO1", "CHOP", "s2", "VSS", "VSS", w="2u", l="0.13u"),
+    pmos("MPO2", "ob", "s2", "VDD", "VDD", w="1u", l="0.13u"),
+    nmos("MNO2", "ob", "s2", "VSS", "VSS", w="0.5u", l="0.13u"),
+    pmos("MPO3", "CHOPB", "ob", "VDD", "VDD", w="4u", l="0.13u"),
+    nmos("MNO3", "CHOPB", "ob", "VSS", "VSS", w="2u", l="0.13u"),
     wire_cap("Cw_ob", "ob", "VSS", "5f", reason="wire estimate"),
-    wire_cap("Cw_oc1", "oc1", "VSS", "5f"),
-    wire_cap("Cw_oc2", "oc2", "VSS", "5f"),
 ]
