@@ -28,8 +28,7 @@ xamp VDD VSS IBIAS VRH VRL vg VSW VSW vmid vbn vswd feed vsw_amp
 * window and mid-level comparators
 xhigh VDD VSS vbn vswd VRH set osc_comparator
 xlow VDD VSS vbn vmid vswd reset osc_comparator
-xref VDD VSS VRH vmid VRL q qb vref mid_reference
-xmid VDD VSS vbn VSW vref mid mid_comparator
+xmid VDD VSS vbn VSW vmid mid osc_comparator
 
 * ramp direction and CHOP
 xlatch VDD VSS set reset q qb osc_latch
@@ -41,7 +40,6 @@ Cw_vg vg VSS 20f
 Cw_q q VSS 10f
 Cw_qb qb VSS 10f
 Cw_mid mid VSS 10f
-Cw_vref vref VSS 10f
 Cw_set set VSS 10f
 Cw_reset reset VSS 10f
 .ends
