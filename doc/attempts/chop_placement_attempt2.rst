@@ -1,8 +1,8 @@
 Attempt 2: direction-selected mid reference and a faster mid comparator
    Before this attempt CHOP lagged the triangle's mid-point crossing by 3.8 ns at delay code 0, of which
-   the mid comparator took 3.1 ns and the delay line 0.76 ns (a copy of the chop deck at code 748, tt, no mismatch). The
-   CP residue's null lies near a lag of 3.74 ns, so it sat below code 0, and the lag grew by 1.4 ns on average
-   as the slope fell from 2.93 to 1.3 MHz.
+   the mid comparator took 3.1 ns and the delay line 0.76 ns (a copy of the chop deck at code 748, tt,
+   no mismatch). The CP residue's null lies near a lag of 3.74 ns, so it sat below code 0, and the lag
+   grew by 1.4 ns on average from code 748 to code 100 (design review, finding X7).
 
    The attempt changes three cells and adds four transistors to the oscillator, while the delay line loses
    eight:
@@ -82,9 +82,9 @@ Attempt 2: direction-selected mid reference and a faster mid comparator
    export of the earlier commit), lagged by 3.825 and 3.824 ns at tt, 4.564 and 5.799 ns at ss_hot,
    3.652 and 5.229 ns at ss_cold and 3.099 and 3.010 ns at ff_cold. Against tt, the mean lag of this attempt
    moves by +1.69 ns at ss_hot (+1.36 ns before), +4.84 ns at ss_cold (+0.62 ns before) and -0.69 ns at
-   ff_cold (-0.77 ns before). The shift at ss_cold comes from the mid comparator. At twice the first-stage
-   current its pair needs more gate drive, and at ss_cold and 1.08 V its tail is left with too little
-   headroom at the 0.53 V input level.
+   ff_cold (-0.77 ns before). The shift at ss_cold was not traced. The likely cause is the mid comparator,
+   whose pair at twice the first-stage current needs more gate drive, which leaves its tail little headroom
+   at the 0.53 V input level at ss_cold and 1.08 V.
 
    At tt without mismatch, delay code 8 (a copy of the chop deck run for 2.4 us), CHOP lags by 2.473 and
    4.959 ns at code 100 (1.332 MHz) and by 3.872 and 3.667 ns at code 748 (2.936 MHz). Against the
@@ -98,12 +98,12 @@ Attempt 2: direction-selected mid reference and a faster mid comparator
    Corner    swing (V)  f_low      f_high     step_min   step_max   turn_spike
    ========  =========  =========  =========  =========  =========  ==========
    tt        0.61355    1.079 MHz  3.604 MHz  2.396 kHz  2.535 kHz  1.25
-   ff_cold   0.60957    1.252 MHz  4.200 MHz  2.806 kHz      2.948 kHz  2.18
+   ff_cold   0.60957    1.252 MHz  4.200 MHz  2.806 kHz  2.948 kHz  2.18
    ss_hot    0.63374    0.942 MHz  3.048 MHz  1.935 kHz  2.189 kHz  1.44
    ========  =========  =========  =========  =========  =========  ==========
 
    The swing at ss_hot is 1.3 mV above its row's 0.6324 V, and the turn spike grew at every corner
-   (1.06, 1.38 and 1.38 before at tt, ss_hot and ff_cold). The start-up at ss_cold
+   (1.06, 1.38 and 1.38 in run 9 of the README at tt, ss_hot and ff_cold). The start-up at ss_cold
    (``signoff sim signoff/shuri.toml startup --corner ss_cold --out build/sim/startup2``) takes 2.552 us.
 
    A chop sample costs about 15,100 iterations against 14,870 before at tt, with four fewer transistors in
@@ -119,9 +119,9 @@ A larger mid comparator pair moved the reference with VSW
    CHOP edge 3 ns later than the falling one at code 748, moved the triangle's mid-point down by 6 mV and
    grew the swing to 0.627 V (copy of the chop deck, tt). VMID followed VSW by about 18 mV peak to peak,
    because the pair's gate charge changes with the common source node, which follows VSW, and VMID sits
-   behind the ladder's 52 k. VMID is also the low window comparator's reference, so the low turn moved as
-   well. The pair keeps the window pair's size. Note that even with that pair VMID follows VSW by about
-   10 mV peak to peak, which adds to the comparator's lag.
+   behind the ladder's 52 k. VMID is also the low window comparator's reference, and the low turn moved as
+   well. The pair therefore keeps the window pair's size. Note that even with that pair VMID follows VSW by about
+   10 mV peak to peak (copy of the chop deck with the select, tt), which adds to the comparator's lag.
 
 The delay line's step grew when the receiver drove the second stage
    With the first receiver driving the second stage directly, its slow input edge made the step grow from
@@ -130,7 +130,13 @@ The delay line's step grew when the receiver drove the second stage
    which gives 0.12 to 0.16 ns a code.
 
 The reference select raised the turn spike
-   The transmission gates of mid_reference switch at every turn. In the swing deck of the dco bench at tt
-   (code 729), the spike ratio read 1.10 with mid_comparator on VMID and no select, 1.20 with the select and
-   osc_comparator, and 1.25 with both. The select's switching charge reaches VMID through the 7.3 k tap and
-   so the low window comparator's input. Not fixed in this attempt.
+   The transmission gates of mid_reference switch at every turn. The swing deck of the dco bench at tt
+   (code 729, its own post's figure recomputed from the record) read a spike ratio of 1.11 with the former
+   oscillator level, 1.10 with mid_comparator on VMID and no select, 1.20 with the select and
+   osc_comparator, and 1.25 with both. The select therefore raises the spike, and the path from it to VSW
+   was not traced. Not fixed in this attempt.
+
+The faster mid comparator grew the swing at ss_hot
+   In the swing deck of the dco bench at ss_hot (code 941) the swing read 0.6356 V with mid_comparator on
+   VMID and no select, against 0.6318 V in run 9. Its tails put three times the former gate area on VBN,
+   which the window comparators share, but the cause was not traced. Not fixed in this attempt.
