@@ -639,3 +639,11 @@ integrator's input offset, which the storage then removes too, and no conversion
 81,681 iterations, so the storage and the second stage cost nothing that can be seen in the time step. The
 run took 20 minutes of wall time and 31.7 CPU-minutes on a machine shared with other runs, with 1,084 s of
 analysis for the peak conversion and 619 s for the other.
+
+A stale trim was read without notice
+   The held trim file of 21 December (code_2p89 = 767, delay code 0) was made before the DAC's unit grew, the
+   ramp's steering changed and the run-down changed, and its code ran at 2.88 to 3.07 MHz across the chop
+   bench's samples while the chain put 2.89 MHz at code 748. Nothing tied the file to the circuit it was made
+   on. The trim search now writes a fingerprint of every subcircuit that it simulated (the cells as the
+   benches include them and the hand-written levels), and the chain bench and the chop bench's post fail when
+   any of them differs, so the trim is run again as the last step of every circuit change.
