@@ -128,3 +128,27 @@ The high-pass corner comes within 1% of its 4 kHz limit at ss_hot_bcs and ff_hot
 lower both the resistance and the capacitance of the AC coupling. The discharge leaf's supply current reaches its
 typical budget of 60 uA at ff_hot_low, a crossing that the budget does not cover. The offset case keeps
 18 dB at ff_hot_low, where the offset null leaves 43 codes at +5 mV.
+
+Oscillator
+----------
+
+These ran on commit fe78340, with the CHOP line of 0.45 ns fixed delay. Every row that applies was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low
+     - ff_cold_wcs
+   * - startup, first full-swing period after the supply ramp (us)
+     - 2.22
+     - 1.92
+     - 0.92
+     - 0.80
+   * - vsw_loop, VSW amplifier phase margin (deg)
+     - 49.6
+     - 49.0
+     - 51.0
+     - 52.7
