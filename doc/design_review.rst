@@ -5,8 +5,9 @@ The plan was read by reviewers who had no part in it and who worked concrete cas
 headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest
 run. Each case below held when it was recomputed. The first table is the review of the plan before design (R1 to R13),
 the second a later review of the same plan (S1 to S3). The third holds what the review of the first cut saw in
-its runs (V1 to V10), and the fourth what the review of the plan for the work after the first cut found (W1 and
-W2). A case that no run covers yet says so.
+its runs (V1 to V10), and the fourth what the review of the plan for the work after the first cut found (W1,
+W2 and W4). The fifth holds what the review of the converting readout saw in its records (X1 to X7), and the
+sixth what the review of the work orders after it found (Y1, Y3 and Y4). A case that no run covers yet says so.
 
 Review of the plan
 ------------------
@@ -115,8 +116,10 @@ Second review
      - A 5 mV transconductor offset with CHOP's duty cycle 1% off (which the placement limit allows) leaves
        about 240 codes, so contrast falls to about 4 dB while every row passes.
      - blocks a row
-     - The input pair and its current sources are sized for a small offset; a nulling loop is not built.
-     - no run covers it yet (listed in signoff/pending)
+     - The transconductor nulls its pair's offset while EN is low: a slow loop senses the dump current and
+       sets the reference gate, which holds the correction through the window (see W4).
+     - core_offset bench at every corner (own row offset_duty_contrast); the whole-readout case in
+       doc/runs/offset_case.rst
    * - S2
      - A unity-gain VSW buffer has no working input stage at mid-ramp at ss_cold and 1.08 V, because its
        input follows 0.22 to 0.84 V.
@@ -250,3 +253,106 @@ Review of the plan after the first cut
      - blocks a row
      - Every later change keeps CI within 200 CPU-minutes, with cases and faults on short benches.
      - CI's CPU time in the README at each landing
+   * - W4
+     - The offset case at one sign only: +5 mV with the duty at its limit gives 11.2 dB by hand, -5 mV 4.5 dB.
+     - passes while wrong
+     - Both signs with both CHOP edges at the placement limit (CHOP low 1% of the period longer than high).
+       On the core bench the case read 3.1 to 3.8 dB before the offset null and 36.6 to 45.4 dB with it,
+       and the whole readout's case is a make target (make offset-case).
+     - core_offset at every corner in CI (row offset_duty_contrast); make offset-case at tt
+
+Review of the converting readout
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The chop bench's 20 samples split CHOP's rising and falling edges symmetrically about the nominal delay
+       by 0.83 ns rms, about half of it from the triangle's own mid-point, which moves with the window
+       comparators' offsets while VMID stays at the ladder's level.
+     - blocks a row
+     - Two recorded attempts, neither kept: a reference sampled from the triangle's peak and trough through a
+       buffer (worst 0.364%, 6 of 20 out, but the buffer's offset moved CHOP at the corners and it cost 68
+       transistors), and a direction-selected reference offset with a faster comparator (worst 0.517%, 4 of
+       20 out, but the swing at ss_hot and CHOP at ss_cold failed). A reference that follows the triangle
+       without a buffer is still needed.
+     - chop bench at tt with 20 samples; doc/attempts/chop_placement.rst; listed in signoff/pending
+   * - X2
+     - The held delay code was 0, the end of the range, with the CP residue of one sign at every code.
+     - degrades a row
+     - The CHOP line's fixed part is 0.45 ns instead of 0.76 ns (one RC stage driven by the first receiver,
+       one output inverter), which moves the null from below code 0 to about code 1. The mid comparator
+       itself takes 3.1 of the 3.74 ns at the null, so the line alone cannot bring it to code 7 or 8.
+     - the trim search's record in design/spice/chop_trim.spice; listed in signoff/pending (trim_centre)
+   * - X3
+     - The held trim file predated three oscillator changes.
+     - wrong result
+     - The trim file records a fingerprint of every subcircuit that its search simulated, and every bench that
+       reads it (chain, chop) fails when a cell or a level has changed since. The trim is run again as the
+       last step after every circuit change.
+     - tests/test_fingerprint.py; chain and chop benches in CI
+   * - X4
+     - CI spends most of its device evaluations in whole-readout conversions, with no budget per bench.
+     - blocks landing
+     - tools/ci_cost.py counts each bench's transient iterations and transistors from the run's own logs, and
+       the README keeps that table for the last CI run. The rejection is measured inside the chain bench.
+     - the README's cost table (run 10)
+   * - X5
+     - The contrast at tt rests on 2%-off readings of a few codes, so the model must predict them within
+       about a code.
+     - blocks a row
+     - The model is not built yet.
+     - no run covers it yet (listed in signoff/pending as model_agreement)
+   * - X6
+     - A planted DAC fault caught by the dco rows would rerun the dco bench at four corners.
+     - blocks CI
+     - The faults are not written yet.
+     - no run covers it yet (listed in signoff/pending as faults)
+   * - X7
+     - CHOP's lag grew as the slope fell, 3.79 and 6.74 ns at code 100 against 3.83 and 3.86 ns at code 748.
+     - degrades a row
+     - Both attempts above made the mean lag flat over the band (3.64 against 3.68 ns, and 3.72 against
+       3.77 ns), but neither was kept, so the lag still depends on the slope.
+     - doc/attempts/chop_placement.rst; listed in signoff/pending (chop_band)
+
+Review of the work orders after the converting readout
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Raw iterations weigh an iteration of the oscillator like one of the whole readout.
+     - blocks landing
+     - CI is counted in transistor-iterations, each run's transient iterations times the transistors it
+       simulates. The chain bench measures the quadrature rejection with a fifth conversion of the CP square
+       alone at the peak's code (chain.rejection_db), held against the peak conversion's in-phase part, which
+       saves a conversion and two code searches at each corner.
+     - the README's cost table (run 10)
+   * - Y3
+     - A guard on the trim fails every bench once the circuit changes after the trim.
+     - blocks CI
+     - The trim is the last circuit step of a change and was run on the final circuit of this change. Its
+       fingerprints are taken from the netlist that the benches simulate, so an extracted cell will count
+       as a change too.
+     - chain and chop benches in CI
+   * - Y4
+     - A mid reference from VSW's mean through a long RC would take about 110 us to settle.
+     - wrong result
+     - The first attempt sampled the triangle's peak and trough, which settles within a period or two; no
+       long RC was used.
+     - doc/attempts/chop_placement.rst
+
