@@ -104,7 +104,9 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the Icarus co-simu
 |---|---|
 | `make readout` | one conversion at the bench resonator's peak and one 2% above it, at typical on transistors; prints both codes and the contrast |
 | `make test` | netlists every leaf, compiles the logic, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
-| `make trim` | the CHOP delay trim search at typical, which rewrites design/spice/chop_trim.spice |
+| `make trim` | the CHOP delay trim search at typical, which rewrites design/spice/chop_trim.spice with the fingerprints of the circuit it simulated; run it after every circuit change, because the chain and chop benches fail on a trim made on another circuit |
+| `make offset-case` | six conversions at typical with 5 mV of transconductor offset of each sign and CHOP at its duty limit; prints the readings and the worse contrast |
+| `python3 tools/ci_cost.py build/signoff/shuri/spec` | after `make test`, each bench's transient iterations, transistors and transistor-iterations from the run's ngspice logs |
 
 `make test` is what CI runs (`.ci/run`, which also installs what the project uses).
 
@@ -118,8 +120,8 @@ A conversion is a plain deck, benches/conversion.sp, which holds the readout, th
 | design/spice | the hand-written levels above the leaves (oscillator, core, shuri) and the held CHOP delay code |
 | rtl | readout_ctrl.sv, the conversion control and DAC decoder |
 | benches | ngspice decks and the command benches, with their signoff fragments |
-| shuri | the Python package: measurements of contrast, rejection, frequency steps and CHOP placement, and the bench resonator |
+| shuri | the Python package: measurements of contrast, rejection, frequency steps and CHOP placement, the bench resonator, and the held trim's circuit fingerprints |
 | tests | pytest cases |
-| tools | the leaf schematic writer and the conversion plot |
+| tools | the leaf schematic writer, the conversion plot and the CI cost counter |
 | signoff | shuri.toml, the copied locked limits and the pending list |
-| doc | design review, design notes, the peak conversion's plot, records of runs |
+| doc | design review, design notes, the peak conversion's plot, records of runs (the crossings, the offset case) and of attempts |
