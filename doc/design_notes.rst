@@ -652,7 +652,7 @@ The swing at ss_hot was measured below 2.89 MHz
    The dco bench took the swing and the turn spike at code 783, which runs at 3.01 MHz at tt but at 2.57 MHz
    at ss_hot, where the swing read 0.6318 V against the 0.6324 V limit. The bench now takes its seventh
    transient point at the code that its first six put nearest 2.89 MHz at the run's own corner and sample,
-   and measures both there. At ss_hot that is code 944, where the swing reads 0.6352 V, because the
-   comparators' turn delay lets VSW overshoot each level by the delay times a steeper slope. The turn spike
+   and measures both there. At ss_hot that is code 944, where the swing reads 0.6352 V. A fixed turn delay
+   on a steeper slope would overshoot each level by more, which fits, but the cause was not traced. The turn spike
    reads 1.45 at ss_hot and 1.90 at ff_cold at the same codes (dco bench on commit b2e5f51). Neither is mended
    yet, and both stand in signoff/pending.
