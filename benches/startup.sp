@@ -21,6 +21,8 @@ rrl vrl_src vrl 1k
 crl vrl 0 100n
 
 * code and delay bits
+* The delay bits come from logic on the same supply, so they ramp with it. Held at VDD from the start,
+* they left the operating point at the foot of the ramp without a solution at ss_cold.
 vth62 THERM[62] 0 {(62 < floor(code/16)) ? vdd : 0}
 vth61 THERM[61] 0 {(61 < floor(code/16)) ? vdd : 0}
 vth60 THERM[60] 0 {(60 < floor(code/16)) ? vdd : 0}
@@ -88,10 +90,10 @@ vbin3 BIN[3] 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vbin2 BIN[2] 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vbin1 BIN[1] 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vbin0 BIN[0] 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vdly3 DLY[3] 0 {vdd*(floor(dly_code/8) - 2*floor(dly_code/16))}
-vdly2 DLY[2] 0 {vdd*(floor(dly_code/4) - 2*floor(dly_code/8))}
-vdly1 DLY[1] 0 {vdd*(floor(dly_code/2) - 2*floor(dly_code/4))}
-vdly0 DLY[0] 0 {vdd*(floor(dly_code/1) - 2*floor(dly_code/2))}
+vdly3 DLY[3] 0 pwl(0 0 1u {vdd*(floor(dly_code/8) - 2*floor(dly_code/16))})
+vdly2 DLY[2] 0 pwl(0 0 1u {vdd*(floor(dly_code/4) - 2*floor(dly_code/8))})
+vdly1 DLY[1] 0 pwl(0 0 1u {vdd*(floor(dly_code/2) - 2*floor(dly_code/4))})
+vdly0 DLY[0] 0 pwl(0 0 1u {vdd*(floor(dly_code/1) - 2*floor(dly_code/2))})
 
 xosc vdd 0 ibias vrh vrl
 + THERM[62] THERM[61] THERM[60] THERM[59] THERM[58] THERM[57] THERM[56] THERM[55] THERM[54] THERM[53] THERM[52] THERM[51]

@@ -656,3 +656,11 @@ The swing at ss_hot was measured below 2.89 MHz
    on a steeper slope would overshoot each level by more, which fits, but the cause was not traced. The turn spike
    reads 1.45 at ss_hot and 1.90 at ff_cold at the same codes (dco bench on commit b2e5f51). Neither is mended
    yet, and both stand in signoff/pending.
+
+Start-up bench without an operating point at delay code 1
+   With the held delay code at 1, the startup bench at ss_cold found no operating point at the foot of the
+   supply ramp: gmin and source stepping failed, the transient operating point left VRH's 100 nF short of its
+   level, and the oscillator ran between 0.11 and 0.45 V until the end of the record (run 10). The bench held
+   the delay bits at VDD's final value from t = 0 while the supply itself started at 0 V, which no logic on
+   the same supply can do. The delay bits now ramp with the supply, and the same deck starts in 2.55 us at
+   ss_cold with code 1, as it did with code 0.
