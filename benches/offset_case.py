@@ -10,10 +10,10 @@ from conversion import (BenchError, Corner, compile_logic, convert_all, find_cod
 from shuri import measure
 from shuri.resonator import Resonator
 
-# A threshold shift on the mid comparator's VSW device moves CHOP's rising edge late and its falling edge early
-# by the shift over the triangle's slope, 2 x 0.62 V a period, so 3.1 mV puts each edge 0.25% of the period
-# off and CHOP low 1% of the period longer than high.
-DUTY_SHIFT = "@n.xshuri.xosc.xmid.xmn1.nsg13_lv_nmos[delvto] = 3.1m"
+# A threshold shift on the mid comparator's VSW device moves CHOP's rising edge late and its falling edge early.
+# On the triangle's slope of 2 x 0.62 V a period, 3.1 mV would put each edge 0.25% of the period off, but it
+# made CHOP low only 0.76% longer than high at tt, so the shift is scaled up to 4.1 mV for the 1% limit.
+DUTY_SHIFT = "@n.xshuri.xosc.xmid.xmn1.nsg13_lv_nmos[delvto] = 4.1m"
 PAIR_SHIFT = "@n.xshuri.xcore.xgm.xmpp.nsg13_lv_pmos[delvto] = {offset}"
 OFFSETS_MV = {"plus": 5, "minus": -5}
 
