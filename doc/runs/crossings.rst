@@ -132,7 +132,8 @@ typical budget of 60 uA at ff_hot_low, a crossing that the budget does not cover
 Oscillator
 ----------
 
-These ran on commit fe78340, with the CHOP line of 0.45 ns fixed delay. Every row that applies was met.
+Start-up and the VSW loop ran on commit fe78340, with the CHOP line of 0.45 ns fixed delay, and every row
+that applies was met.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +153,50 @@ These ran on commit fe78340, with the CHOP line of 0.45 ns fixed delay. Every ro
      - 49.0
      - 51.0
      - 52.7
+   * - chop, CHOP placement without mismatch against the nominal delay held from tt (%)
+     - 0.225
+     - 0.465
+     - 0.373
+     - 0.138
+
+The chop bench ran on commit b2e5f51 with the held delay code 1. Its row is judged on the 20 samples at tt
+only, so these placements are for information. They show how far CHOP's lag moves from its typical value
+at a crossing, 0.465% of the period at ss_hot_bcs.
+
+Whole readout at ff_hot_low
+---------------------------
+
+The chain bench ran once at ff_hot_low on commit b2e5f51, with its four conversions:
+
+``signoff sim benches/crossings.toml chain --corner ff_hot_low --samples 0 --out build/cross/chain_ff_hot_low``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - Row
+   * - Codes at the peak, 2% below and 2% above
+     - -196, +63, +60
+     -
+   * - Peak contrast
+     - 9.86 dB
+     - missed (at least 10)
+   * - Peak code
+     - 196
+     - missed (300 to 1500)
+   * - Quadrature rejection (CP alone +60 codes, in-phase part -258 codes for 19.3 uV)
+     - 38.1 dB
+     - met (at least 38), stretch missed
+   * - Power
+     - 1.21 mW
+     - met
+   * - Period drift, motional amplitude against its phasor
+     - 0.0025%, 3.6%
+     - met
+
+The readout converts at ff_hot_low but misses two rows. The in-phase gain is 13.4 codes a microvolt of
+demodulated input, against 36.4 at tt (run 10), and the CP residue of +60 codes sets both 2%-off readings.
+The front amplifier's gain and the transconductor's Gm are both low at this crossing (6.7 and 388 uS in
+the benches above), but together they account for only part of the fall, and the rest was not traced. It
+is not mended, and it stands in signoff/pending (crossing_ff_hot_low).
