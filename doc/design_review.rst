@@ -303,7 +303,7 @@ Review of the converting readout
      - blocks landing
      - tools/ci_cost.py counts each bench's transient iterations and transistors from the run's own logs, and
        the README keeps that table for the last CI run. The rejection is measured inside the chain bench.
-     - the README's cost table (run 10)
+     - the README's cost table (run 11)
    * - X5
      - The contrast at tt rests on 2%-off readings of a few codes, so the model must predict them within
        about a code.
@@ -341,7 +341,7 @@ Review of the work orders after the converting readout
        simulates. The chain bench measures the quadrature rejection with a fifth conversion of the CP square
        alone at the peak's code (chain.rejection_db), held against the peak conversion's in-phase part, which
        saves a conversion and two code searches at each corner.
-     - the README's cost table (run 10)
+     - the README's cost table (run 11)
    * - Y3
      - A guard on the trim fails every bench once the circuit changes after the trim.
      - blocks CI
