@@ -142,7 +142,7 @@ def main():
 
     # Print the table, largest first
     total = sum(entry["transistor_iterations"] for entry in costs.values())
-    print("| Bench | Runs | Transient iterations | Transistors | Transistor-iterations (millions) | ngspice analysis (CPU-minutes) |")
+    print("| Bench | Runs | Transient iterations | Transistors | Transistor-iterations (millions) | ngspice analysis time (minutes, summed over runs) |")
     print("|---|---|---|---|---|---|")
     for bench, entry in sorted(costs.items(), key=lambda item: -item[1]["transistor_iterations"]):
         sizes = sorted(entry["transistors"])

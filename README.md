@@ -22,40 +22,44 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 9` is the `.ci/run` of 21 December 2026 on commit 018a02a, in a clean clone with an empty HOME and nothing beside it, which ran every bench at the four corners of the specification, the chain and rejection benches included, and ended SIGNOFF OPEN with 26 of 34 specification items met. `run 8` (commit f15b225) is the run before the run-down was read every 16 clocks, and `run 6` (commit b38b8ef) the run before the ramp's steering and the amplifier's feed changed. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 11` is the `.ci/run` of 21 December 2026 on commit 8a0dc57, in a clean clone with an empty HOME and nothing beside it, which ran every bench at the four corners of the specification and ended SIGNOFF OPEN with 26 of 35 specification items met. `run 10` (commit 8398601) is the same circuit with the start-up bench's delay bits held at VDD from t = 0, which failed at ss_cold. `run 9` (commit 018a02a) is the run before the rejection moved into the chain bench, the transconductor gained its offset null, the zero-cross comparator its offset storage and the CHOP line its shorter fixed delay. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
-| Row of the specification | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | Lowest frequency, code 0 (dco.f_low_mhz) | at most 1.3 MHz | 1.077 | 0.940 | 0.918 | 1.249 | met |
 | Highest frequency, code 1023 (dco.f_high_mhz) | at least 2.89 MHz | 3.596 | 3.042 | 3.056 | 4.192 | met |
 | Smallest step (dco.step_min_khz) | at least 0 kHz | 2.39 | 1.93 | 2.00 | 2.80 | met |
 | Largest step (dco.step_max_khz) | at most 3 kHz | 2.53 | 2.18 | 2.17 | 2.94 | met |
-| dco rows under mismatch, 10 samples at tt | as above | 1.051 to 1.106 MHz at code 0, 3.533 to 3.685 MHz at code 1023, steps 2.07 to 2.83 kHz | | | | met |
-| Input-referred noise, .noise estimate without folding (noise.input_nv) | at most 4 nV/rtHz | 2.46 | 3.60 | 2.00 | 1.79 | met |
-| Integrator differential phase margin (loop.pm_deg) | at least 55 deg | 75.4 | 76.0 | 81.9 | 74.0 | met |
-| Lowest common-mode phase margin of the core (loop.cm_pm_deg) | at least 45 deg | 67.0 | 68.3 | 69.5 | 64.6 | met |
+| dco rows under mismatch, 10 samples at tt | as above | 1.051 to 1.106 MHz at code 0, 3.533 to 3.686 MHz at code 1023, steps 2.07 to 2.83 kHz | | | | met |
+| Input-referred noise, .noise estimate without folding (noise.input_nv) | at most 4 nV/rtHz | 2.45 | 3.58 | 2.00 | 1.79 | met |
+| Integrator differential phase margin (loop.pm_deg) | at least 55 deg | 74.8 | 75.6 | 81.3 | 73.3 | met |
+| Lowest common-mode phase margin of the core (loop.cm_pm_deg) | at least 45 deg | 66.7 | 67.9 | 69.1 | 64.2 | met |
 | VSW amplifier phase margin, own row (vsw_loop.pm_deg) | at least 45 deg | 50.2 | 53.4 | 54.8 | 47.6 | met |
 | Oscillator start-up (startup.start_us) | at most 5 us | 1.01 | 2.26 | 2.55 | 0.67 | met |
-| VSW swing, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.615 | 0.632 | 0.615 | 0.611 | met |
-| Spike across RREAD at a turn over the CP square, own row (dco.spike_ratio) | at most 1 | 1.06 | 1.38 | 1.34 | 1.38 | not met |
-| CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.518, 7 samples outside | | | | not met |
-| Peak contrast (chain.contrast_db) | at least 10 dB | 39.9 | 18.2 | 42.4 | 37.9 | met |
-| Peak code (chain.peak_code) | 300 to 1500 | 595 | 493 | 789 | 550 | met |
-| Peak code at tt (chain.peak_code) | 540 to 660 | 595 (reads -595) | | | | met |
-| Codes 2% below and above the peak (chain) | | +6, 0 | +61, +56 | +2, -6 | 0, -7 | |
-| Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.30 | | | | met |
-| Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0011 | 0.0012 | 0.0019 | 0.0035 | met |
-| Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.59 | 0.59 | 0.66 | 1.47 | met |
-| Quadrature rejection (rejection.rejection_db) | at least 38 dB | 65.7 | 43.7 | 74.9 | 71.6 | met |
-| CP square alone, residue at the held delay code (rejection.residue_code) | | +6 | +46 | +3 | -4 | |
+| VSW swing at the code nearest 2.89 MHz, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.6146 | 0.6352 | 0.6156 | 0.6103 | not met (ss_hot) |
+| Spike across RREAD at a turn over the CP square, at the code nearest 2.89 MHz, own row (dco.spike_ratio) | at most 1 | 1.10 | 1.45 | 1.39 | 1.90 | not met (ff_cold, ss_cold, ss_hot, tt) |
+| CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.524, 7 samples outside | | | | not met (tt samples) |
+| Peak contrast (chain.contrast_db) | at least 10 dB | 34.1 | 22.6 | 25.5 | 35.7 | met |
+| Peak code (chain.peak_code) | 300 to 1500 | 608 | 513 | 829 | 551 | met |
+| Peak code at tt (chain.peak_code) | 540 to 660 | 608 | | | | met |
+| Codes 2% below and above the peak (chain) | | -5, -12 | +38, +33 | -36, -44 | -2, -9 | |
+| Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.32 | | | | met |
+| Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0015 | 0.0015 | 0.0018 | 0.0017 | met |
+| Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.70 | 0.55 | 0.66 | 1.16 | met |
+| Quadrature rejection (chain.rejection_db) | at least 38 dB | 64.2 | 48.1 | 52.4 | 58.9 | met |
+| CP square alone at 360 uV, residue at the held delay code (chain.residue_code) | | -8 | +31 | -46 | -22 | |
+| Zero-cross offset after storage, sigma of 20 samples at tt, own row (front_zc.zc_offset_mv) | at most 1 mV | 0.717 mV | | | | met |
+| Core contrast with 5 mV of transconductor offset and CHOP at its duty limit, own row (core_offset.contrast_db) | at least 10 dB | 40.4 | 36.6 | 45.4 | 38.0 | met |
 
-The peak code at ff_cold reads 550 against 618 in run 6: one code moves the oscillator by about 0.1% there, and the code nearest 2.89 MHz ran at 2.88856 MHz in the window, about a third of the resonance's half bandwidth below it.
+The quadrature rejection is measured inside the chain bench. A fourth conversion holds the CP square alone, scaled to 360 uV across RREAD at the corner, at the peak's code, and its reading is held against the peak conversion's in-phase part: the peak's reading and its input demodulated with CHOP, each less the CP's share scaled by the two squares' measured amplitudes. At tt in run 11 the CP square alone read -8 codes and the in-phase part -601 codes.
 
-The quadrature rejection stretch row (46 dB) misses at ss_hot, where the CP square alone leaves +46 codes with the delay code held from tt. The same residue sets the codes 2% off the peak there (+61 and +56), so ss_hot has the lowest contrast, 18.2 dB against 10.
+The held CHOP delay code is 1, from the trim search on commit b2e5f51's circuit, whose CP-alone readings were -24, -5, +21, +228 and +465 codes at delay codes 0, 1, 2, 8 and 15 (design/spice/chop_trim.spice). The residue now changes sign inside the range, but its null sits near code 1, not in the middle (pending row trim_centre). The trim file records a fingerprint of every subcircuit that the search simulated, and the chain and chop benches fail when the circuit differs from it.
 
-The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners: the search puts it at code 995 at both ss_hot and ss_cold (run 9). The price is the step at ff_cold, 2.94 kHz against 3.
+The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners. The price is the step at ff_cold, 2.94 kHz against 3. Widening that margin would move the slow corners' top code toward 1023, and the core's extraction, which adds load to the transconductor and integrator only, does not move the oscillator, so the DAC was left as it is.
 
-Every conversion holds its oscillator within 0.0035% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 1.5% of its phasor at every corner, 2% off the peak as well.
+Every conversion holds its oscillator within 0.0018% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 1.16% of its phasor at every corner.
+
+The transconductor nulls its pair's output offset while EN is low, and the zero-cross comparator stores its offset while RST is high. The offset case on the core bench (5 mV of either sign with CHOP low 1% of the period longer than high) read 3.1 to 3.8 dB before the null, and 36.6 dB or more with it in run 11. The whole readout's case is `make offset-case`, recorded with its readings in doc/runs/offset_case.rst. The crossings outside the locked corners are in doc/runs/crossings.rst.
 
 `make readout` on commit 2f875f7, before the ramp's steering changed, printed a peak code of -607, -4 at 2% above the peak and a contrast of 43.6 dB, the same conversions as run 6's at tt. On commit 018a02a, with the run-down read every 16 clocks, it printed -595 at the peak, 0 at 2% above it and a contrast of 61.5 dB, where a reading of 0 counts as half a code (7 minutes 50 seconds of wall time and 12.4 CPU-minutes on a lightly loaded machine).
 
@@ -82,7 +86,26 @@ A conversion can still stop with a collapsed time step, and the bench then runs 
 
 Run 9 took 23 minutes 31 seconds of wall time and 167.3 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes. Its benches took 4.44 million Newton iterations against run 8's 5.39 million: the chain and rejection benches 2.37 million against 3.72 million, the chain's peak conversions 0.65 million against 1.59 million, while the oscillator benches took 2.06 million against 1.68 million with the dco bench at seven transient points instead of five. An iteration of the oscillator alone costs about 1/2.2 of one of the whole readout (1.29 against 2.85 ms, a dco and a search deck run alone one after the other), and with that weight an iteration of the whole readout cost about 2.2 ms in run 6, 3.3 ms in run 8 and 3.0 ms in run 9: the time an iteration takes changes from run to run by up to a half. At run 6's speed run 9's decks would take about 123 CPU-minutes, and at run 8's about 184. Run 8 (commit f15b225) took 31 minutes 44 seconds and 248.1 CPU-minutes, over both limits, and run 6 (commit b38b8ef) 20 minutes 19 seconds and 154.6 CPU-minutes. The aim of 150 CPU-minutes, which leaves room for the extracted core, the model and the faults, is met only on a machine as fast as run 6's (pending row ci_time).
 
-The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and run 9 an empty HOME and nothing beside it. The verdict counts the specification's items met.
+## Cost of CI
+
+CI is counted in transistor-iterations: each ngspice run's transient iterations, from its own `rusage all`, times the transistors that it simulates, counted through its subcircuits. This count does not change with the machine's load, while CPU time on these shared machines varies by up to twofold. `tools/ci_cost.py` makes the table below from the logs of run 11, and the last column is ngspice's own analysis timer summed over the bench's runs, which on a loaded machine also counts the time that a run waits for a core, so it adds up to more than the run's CPU time.
+
+| Bench | Runs | Transient iterations | Transistors | Transistor-iterations (millions) | ngspice analysis time (minutes, summed over runs) |
+|---|---|---|---|---|---|
+| chain | 24 | 1,766,144 | 486 | 858.3 | 462.7 |
+| dco | 42 | 1,452,497 | 181 to 295 | 428.5 | 114.2 |
+| chop | 20 | 281,792 | 295 | 83.1 | 18.9 |
+| front_zc | 20 | 829,918 | 76 | 63.1 | 11.5 |
+| startup | 4 | 115,909 | 295 | 34.2 | 7.5 |
+| core_offset | 4 | 293,421 | 81 | 23.8 | 4.7 |
+| front_discharge | 1 | 12,652 | 76 | 1.0 | 0.2 |
+| all | 115 | 4,752,333 | | 1,492.0 | 619.6 |
+
+Run 9 spent about 1.6 billion transistor-iterations (2.29 million iterations of the 460-transistor readout in the chain and rejection benches and 1.87 million of the 300-transistor oscillator in the dco, chop and startup benches; this counter finds 473 and 303 transistors in those decks). Run 11 spent 1.49 billion, about 7% below run 9 and short of the 20% cut that would leave room for the drawn core, the model, the faults and the flow (pending row ci_cost). The chain bench now measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, held against the peak conversion's in-phase part, which saved a conversion and a pair of code searches at each corner. The dco bench takes its seventh transient point at each corner's code nearest 2.89 MHz in a second, short deck. The new benches front_zc (the zero-cross offset with 20 samples) and core_offset (the offset case) add 87 million of it. The CHOP line lost 8 transistors.
+
+Run 11 took 46 minutes 5 seconds of wall time and 335.3 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes: the whole readout ran at about 8.8 ms an iteration here (the peak conversion at tt, 156,551 iterations in 1,381 s of analysis), against about 3 ms in run 9, so the CPU figure is over its budget on this machine while the transistor-iterations fell.
+
+The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and runs 9 to 11 an empty HOME and nothing beside it. The verdict counts the specification's items met.
 
 | Run | What was run | Commit | Verdict | Wall | CPU-minutes |
 |---|---|---|---|---|---|
@@ -95,6 +118,8 @@ The runs that the README and the notes in doc/ name are these. Each CI run is `.
 | 7 | CI | 12aed4e | OPEN, 25 of 34 | 35:19 | 248.9 |
 | 8 | CI | f15b225 | OPEN, 26 of 34 | 31:44 | 248.1 |
 | 9 | CI, with nothing beside the clone | 018a02a | OPEN, 26 of 34 | 23:31 | 167.3 |
+| 10 | CI, with nothing beside the clone | 8398601 | FAIL: the startup bench found no operating point at ss_cold with delay code 1 | 47:36 | 322.5 |
+| 11 | CI, with nothing beside the clone | 8a0dc57 | OPEN, 26 of 35 | 46:05 | 335.3 |
 
 ## Using it
 
