@@ -103,7 +103,7 @@ CI is counted in transistor-iterations: each ngspice run's transient iterations,
 
 Run 9 spent about 1.6 billion transistor-iterations (2.29 million iterations of the 460-transistor readout in the chain and rejection benches and 1.87 million of the 300-transistor oscillator in the dco, chop and startup benches; this counter finds 473 and 303 transistors in those decks). Run 11 spent 1.49 billion, about 7% below run 9 and short of the 20% cut that would leave room for the drawn core, the model, the faults and the flow (pending row ci_cost). The chain bench now measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, held against the peak conversion's in-phase part, which saved a conversion and a pair of code searches at each corner. The dco bench takes its seventh transient point at each corner's code nearest 2.89 MHz in a second, short deck. The new benches front_zc (the zero-cross offset with 20 samples) and core_offset (the offset case) add 87 million of it. The CHOP line lost 8 transistors.
 
-Run 11 took 46 minutes 5 seconds of wall time and 335.3 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes: the whole readout ran at about 8.8 ms an iteration here (the peak conversion at tt, 156,551 iterations in 1,381 s of analysis), against about 3 ms in run 9, so the CPU figure is over its budget on this machine while the transistor-iterations fell.
+Run 11 took 46 minutes 5 seconds of wall time and 335.3 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes. The peak conversion at tt read 1,381 s on its analysis timer for 156,551 iterations, about 8.8 ms an iteration against about 3 ms in run 9, so the CPU figure is over its budget on this machine while the transistor-iterations fell.
 
 The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and runs 9 to 11 an empty HOME and nothing beside it. The verdict counts the specification's items met.
 
