@@ -29,18 +29,15 @@ def window_square(corner, stem):
     return abs(measure.demodulated_amplitude(time, across, np.gradient(vsw, time))) * 1e6
 
 
-def readings(corner, labels=tuple(OFFSETS), feedthrough=True, alters=(), prefix="chain"):
-    """Conversions at the codes nearest the peak and 2% off it, and of the CP square alone at the peak's code.
-
-    Each of alters is applied to every conversion (not to the code search).
-    """
+def readings(corner, labels=tuple(OFFSETS), feedthrough=True):
+    """Conversions at the codes nearest the peak and 2% off it, and of the CP square alone at the peak's code."""
     delay_code = int(held_parameters(corner)["dly_code"])
     compile_logic(corner)
     resonator = Resonator()
     targets = {label: OFFSETS[label] * resonator.f0 for label in labels}
     progress(f"{corner.name}: finding the codes nearest {', '.join(f'{value / 1e6:.4f}' for value in targets.values())} MHz")
     codes = find_codes(corner, delay_code, list(targets.values()), resonator, square=True)
-    jobs = {f"{prefix}_{label}": (codes[target][0][0], delay_code, codes[target][0][1], resonator, alters)
+    jobs = {f"chain_{label}": (codes[target][0][0], delay_code, codes[target][0][1], resonator)
             for label, target in targets.items()}
 
     # Set CP for a 360 uV square across RREAD at the peak's code at this corner.
@@ -51,10 +48,10 @@ def readings(corner, labels=tuple(OFFSETS), feedthrough=True, alters=(), prefix=
         cp = series_to_cp(series)
         progress(f"{corner.name}: {resonator.cp * 1e12:g} pF gives {square * 1e6:.1f} uV across RREAD, so CP alone "
                  f"is {cp * 1e12:.4f} pF")
-        jobs[f"{prefix}_cp"] = (peak_code, delay_code, peak_swing, Resonator(rm=None, cp=cp), alters)
+        jobs["chain_cp"] = (peak_code, delay_code, peak_swing, Resonator(rm=None, cp=cp))
 
-    found = convert_all(corner, jobs, lead=f"{prefix}_peak" if "peak" in labels else None)
-    return {stem.removeprefix(f"{prefix}_"): reading for stem, reading in found.items()}
+    found = convert_all(corner, jobs, lead="chain_peak" if "peak" in labels else None)
+    return {stem.removeprefix("chain_"): reading for stem, reading in found.items()}
 
 
 def rejection(corner, peak, alone):
