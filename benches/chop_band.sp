@@ -122,6 +122,7 @@ wrdata chop_top.txt v(vsw) v(chop)
 
 * bottom of the band, code 89 (1.30 MHz at tt), with about three periods recorded
 alterparam code = 89
+echo counts restart
 reset
 tran 1n 2.6u 0.3u 0.7n
 rusage all

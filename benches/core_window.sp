@@ -88,6 +88,9 @@ print int_tail_vsd_mv
 
 * repeat at 6.5 times the input for the gain at full swing
 alterparam amplitude=1.534m
+* report the counts, which the reset restarts
+rusage all
+echo counts restart
 reset
 tran 1n 7.3u
 let vod = v(vop) - v(von)
@@ -100,11 +103,17 @@ print linearity_pct
 * square alone in phase, then in quadrature
 alterparam amplitude=0
 alterparam square=2.5m
+* report the counts, which the reset restarts
+rusage all
+echo counts restart
 reset
 tran 1n 7.3u
 let vod = v(vop) - v(von)
 meas tran vod_square find vod at=7.2u
 alterparam square_delay=86.5n
+* report the counts, which the reset restarts
+rusage all
+echo counts restart
 reset
 tran 1n 7.3u
 let vod = v(vop) - v(von)

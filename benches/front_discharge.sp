@@ -94,6 +94,9 @@ print inject_p_fc inject_n_fc inject_codes
 
 * resolving time at the ends of the common-mode range
 alterparam vcm=0.4
+* report the counts, which the reset restarts
+rusage all
+echo counts restart
 reset
 alter @vod[pwl] = [ 0 0 2.5n 0 2.6n -0.1m 6n -0.1m 6.1n 0.1m ]
 tran 5p 25n
@@ -102,6 +105,9 @@ meas tran t_zc_low when v(zc)=$half rise=1 td=12n
 let t_resolve_low_ns = (t_zc_low - t_clk_low) * 1e9
 print t_resolve_low_ns
 alterparam vcm=0.8
+* report the counts, which the reset restarts
+rusage all
+echo counts restart
 reset
 alter @vod[pwl] = [ 0 0 2.5n 0 2.6n -0.1m 6n -0.1m 6.1n 0.1m ]
 tran 5p 25n

@@ -53,3 +53,16 @@ def test_a_log_without_its_deck_fails(tmp_path):
     (folder / "search.log").write_text("Transient iterations = 10\n")
     with pytest.raises(CostError):
         bench_costs(tmp_path / "spec", tmp_path / "kit")
+
+
+def test_a_reset_that_restarts_the_counts_is_summed(tmp_path):
+    folder = tmp_path / "spec" / "band" / "tt"
+    write_run(folder, 100, 30)
+    (folder / "run.log").write_text("Transient iterations = 40\nTotal analysis time (seconds) = 2\n"
+                                    "Transient iterations = 70\nTotal analysis time (seconds) = 3\n"
+                                    "counts restart\n"
+                                    "Transient iterations = 85\nTotal analysis time (seconds) = 1\n")
+    costs = bench_costs(tmp_path / "spec", tmp_path / "kit")
+    assert costs["band"]["iterations"] == 155
+    assert costs["band"]["transistor_iterations"] == 155 * 8
+    assert costs["band"]["analysis"] == pytest.approx(4)

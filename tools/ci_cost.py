@@ -104,13 +104,25 @@ def last(pattern, text):
     return float(found[-1]) if found else None
 
 
+# A deck that resets the circuit between analyses restarts ngspice's running counts, so it echoes this line
+# before each reset, and the counts before it are added to those after.
+RESTART = re.compile(r"(?m)^counts restart\s*$")
+
+
+def summed(pattern, text):
+    """The last report of a running count in each part of a log between restarts, summed."""
+    found = [last(pattern, part) for part in RESTART.split(text)]
+    found = [value for value in found if value is not None]
+    return sum(found) if found else None
+
+
 def bench_costs(spec, kit):
     """Iterations, transistor-iterations and ngspice analysis time of every bench under a spec folder."""
     costs = defaultdict(lambda: {"runs": 0, "iterations": 0, "transistor_iterations": 0, "analysis": 0.0,
                                  "transistors": set()})
     for log in sorted(Path(spec).rglob("*.log")):
         text = log.read_text(errors="replace")
-        iterations = last(USAGE["iterations"], text)
+        iterations = summed(USAGE["iterations"], text)
         if iterations is None:
             continue
         deck = log.with_suffix(".sp")
@@ -122,7 +134,7 @@ def bench_costs(spec, kit):
         entry["runs"] += 1
         entry["iterations"] += int(iterations)
         entry["transistor_iterations"] += int(iterations) * transistors
-        entry["analysis"] += last(USAGE["analysis"], text) or 0.0
+        entry["analysis"] += summed(USAGE["analysis"], text) or 0.0
         entry["transistors"].add(transistors)
     return costs
 
