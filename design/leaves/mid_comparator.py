@@ -15,11 +15,12 @@ PORTS = [
 
 NOTES = [
     "Continuous comparator for the mid-point crossing of VSW, osc_comparator's stages on an own bias\n"
-    "VDD 1.08 to 1.32 V, about 115 uA, OUT high when INP > INM\n"
-    "Q and QB steer 1.5 uA into the first stage's loads, which leads the crossing by about 3.6 mV:\n"
-    "INP low while VSW rises (QB high), INM low while it falls (Q high)\n"
-    "the lead cancels the part of the delay that grows as the slope falls, and Q and QB\n"
-    "switch only at the turns, away from the crossing",
+    "VDD 1.08 to 1.32 V, about 125 uA, OUT high when INP > INM\n"
+    "Q and QB steer 3.2 uA into one of the second stage's loads, which leads the crossing:\n"
+    "toward OUT high while VSW rises (QB high), toward OUT low while it falls (Q high)\n"
+    "the lead cancels the part of the delay that grows as the slope falls\n"
+    "Q and QB switch only at the turns, and the steering stays off the first stage,\n"
+    "whose drains couple into VMID, and off Q and QB's load, which sets the turn",
 ]
 
 DEVICES = [
@@ -34,17 +35,17 @@ DEVICES = [
     rppd("R1", "VDD", "a1", w="0.5e-6", l="16e-6", reason="8.3 k, 0.2 V drop"),
     rppd("R2", "VDD", "a2", w="0.5e-6", l="16e-6"),
 
-    # direction lead
-    nmos("MNO", "to", "vbm", "VSS", "VSS", w="0.3u", l="2u", reason="1.5 uA, about 3.6 mV at the input"),
-    nmos("MNU", "a1", "QB", "to", "VSS", w="1u", l="0.5u", reason="steers into the rising side's load"),
-    nmos("MND", "a2", "Q", "to", "VSS", w="1u", l="0.5u"),
-
     # second stage
     nmos("MN3", "t2", "vbm", "VSS", "VSS", w="6u", l="2u", reason="tail 30 uA"),
     nmos("MN4", "b1", "a2", "t2", "VSS", w="4u", l="0.5u", reason="second stage"),
     nmos("MN5", "b2", "a1", "t2", "VSS", w="4u", l="0.5u"),
     rppd("R3", "VDD", "b1", w="0.5e-6", l="45e-6", reason="23 k, 0.35 V drop"),
     rppd("R4", "VDD", "b2", w="0.5e-6", l="45e-6"),
+
+    # direction lead
+    nmos("MNO", "to", "vbm", "VSS", "VSS", w="0.65u", l="2u", reason="3.2 uA, flattens the lag from 1.3 to 2.9 MHz"),
+    nmos("MNU", "b1", "QB", "to", "VSS", w="0.3u", l="0.13u", reason="smallest gate on Q and QB"),
+    nmos("MND", "b2", "Q", "to", "VSS", w="0.3u", l="0.13u"),
 
     # mirror stage
     nmos("MN6", "t3", "vbm", "VSS", "VSS", w="6u", l="2u", reason="tail 30 uA"),
