@@ -106,7 +106,7 @@ vdc vdc vg 0.155
 * loads on VSW as in the oscillator
 xhigh vdd 0 vbn vswd vrh set osc_comparator
 xlow vdd 0 vbn vmid vswd reset osc_comparator
-xmid vdd 0 ibias vsw vmid q qb mid mid_comparator
+xmid vdd 0 vbn vsw vmid mid osc_comparator
 cset set 0 5f
 creset reset 0 5f
 cmid mid 0 5f

@@ -13,7 +13,7 @@ PORTS = [
 
 NOTES = [
     "CHOP delay, two equal rppd and cap_cmim stages, DLY[3:0] adds binary-weighted capacitors to both\n"
-    "about 0.16 ns a code at typical, about 0.5 ns at code 0 from IN to CHOP\n"
+    "0.2 ns a code at typical, about 0.5 ns at code 0 from IN to CHOP\n"
     "the first receiver drives the second stage, so the stages see opposite edges\n"
     "and rising and falling delays match\n"
     "CHOP and CHOPB drive 100 fF each",
@@ -24,10 +24,10 @@ def stage(index, driver, node, out):
     first = index == 1
     devices = [
         rppd(f"RD{index}", driver, node, w="2e-6", l="7e-6",
-             reason="0.9 k, about 0.16 ns a code with the 73 fF unit" if first else ""),
-        pmos(f"MPR{index}", out, node, "VDD", "VDD", w="8u" if first else "1u", l="0.13u",
+             reason="0.9 k, 0.2 ns a code with the 73 fF unit" if first else ""),
+        pmos(f"MPR{index}", out, node, "VDD", "VDD", w="4u" if first else "1u", l="0.13u",
              reason="receiver, drives the second stage" if first else "receiver, threshold near VDD / 2"),
-        nmos(f"MNR{index}", out, node, "VSS", "VSS", w="4u" if first else "0.5u", l="0.13u"),
+        nmos(f"MNR{index}", out, node, "VSS", "VSS", w="2u" if first else "0.5u", l="0.13u"),
     ]
 
     # binary capacitor bank
@@ -61,8 +61,8 @@ DEVICES = [
     nmos("MNB3", "dlyb3", "DLY[3]", "VSS", "VSS", w="0.3u", l="0.13u"),
 
     # input driver
-    pmos("MPD", "d1", "IN", "VDD", "VDD", w="8u", l="0.13u", reason="driver, well under the 0.9 k"),
-    nmos("MND", "d1", "IN", "VSS", "VSS", w="4u", l="0.13u"),
+    pmos("MPD", "d1", "IN", "VDD", "VDD", w="4u", l="0.13u", reason="driver, a few hundred ohm against the 0.9 k"),
+    nmos("MND", "d1", "IN", "VSS", "VSS", w="2u", l="0.13u"),
     wire_cap("Cw_d1", "d1", "VSS", "5f", reason="wire estimate"),
 
     # two RC stages of opposite polarity

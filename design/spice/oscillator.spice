@@ -28,7 +28,7 @@ xamp VDD VSS IBIAS VRH VRL vg VSW VSW vmid vbn vswd feed vsw_amp
 * window and mid-level comparators
 xhigh VDD VSS vbn vswd VRH set osc_comparator
 xlow VDD VSS vbn vmid vswd reset osc_comparator
-xmid VDD VSS IBIAS VSW vmid q qb mid mid_comparator
+xmid VDD VSS vbn VSW vmid mid osc_comparator
 
 * ramp direction and CHOP
 xlatch VDD VSS set reset q qb osc_latch
