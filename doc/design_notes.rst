@@ -664,3 +664,24 @@ Start-up bench without an operating point at delay code 1
    the delay bits at VDD's final value from t = 0 while the supply itself started at 0 V, which no logic on
    the same supply can do. The delay bits now ramp with the supply, and the same deck starts in 2.55 us at
    ss_cold with code 1, as it did with code 0.
+
+The CHOP line stepped 0.24 ns a code
+   With a faster mid comparator (attempt 3 in doc/attempts/chop_placement.rst, commit c180086), the delay line
+   as on main stepped about 0.24 ns a code at code 748 and tt, not 0.2 ns, and the CP residue's null would have
+   sat near delay code 5. The 4/2 um driver's resistance is about a third of the step, so cutting the 0.9 k
+   resistors to 650 ohm gave only 0.21 ns a code. A driver and first receiver of 8/4 um with 0.9 k gave about
+   0.16 ns a code and put the null near code 8. The change left again with the rest of attempt 3.
+
+A lead switched by Q and QB raised the swing at ss_hot
+   The mid comparator's lead, a current that Q and QB steer into the first stage's loads, raised the swing at
+   ss_hot from 0.63520 to 0.63560 V and the turn spike from 1.45 to 1.48. Switches of 1/0.5 um load Q and QB,
+   which drive the ramp's switches, and delay the turn. A step in the first stage's drains also reaches VMID
+   through the pair. Steering the current into the second stage's loads through 0.3/0.13 um switches left
+   the swing at 0.63522 V and the spike at 1.44 (copies of the dco bench's swing deck, code 945).
+
+The steered lead shrank at ss_cold
+   A lead steered into the mid comparator's second stage is the current over the first stage's gain and the
+   second pair's transconductance, which both grow at -40 C. It fell from about 4.3 mV at tt to 2.2 mV at
+   ss_cold, and CHOP's mean lag at ss_cold moved by 1.45 ns against tt. Not fixed. A lead that holds its
+   millivolts over temperature (a ratio of resistors, or a current that tracks the stages' transconductance)
+   is still needed, and attempt 3 was not kept.
