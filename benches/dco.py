@@ -25,13 +25,35 @@ VIRTUAL_GROUND = 0.375
 # triangle does on average (VRH settles through 1 kohm and 100 nF, far slower than any run).
 START_VSW = 0.53
 
-# Periods are timed where VSW rises through 0.70 V, clear of the start and of the turns. The first such
-# crossing is left out, because the comparators' kickback on VMID takes about a period to settle.
+# Periods are timed where VSW passes 0.70 V, clear of the start and of the turns.
 PERIOD_LEVEL = 0.70
+
+# Nodes carried from one code's run into the next one's start. From the operating point VMID starts 3.5 mV
+# below the value that it has at the start phase once the oscillator runs, because the comparators' inputs pull
+# it along with VSW, and the first period came out 1.3e-3 long at ff_cold. Started from running values, the
+# first period lies within 1e-4 of the settled ones, so only the highest code, which runs first, needs a
+# period to settle.
+CARRIED = {"vmid": "xosc.vmid", "vcm": "xosc.xamp.vcm", "vg": "xosc.vg", "feed": "xosc.feed",
+           "vrh": "vrh", "vrl": "vrl"}
+
+# The steering switches' inner nodes float between turns, and the operating point put them 0.1 to 0.2 V away
+# from where the last turn leaves them, so the first high turn came 0.1 ns late at ss_cold. They are carried too.
+CARRIED.update({f"ramp_{node}": f"xosc.xramp.{node}" for node in ("na", "nc1", "nc2", "pb1", "pb2", "pd")})
+
+# Hold VRH and VRL at the first run's operating point. With VMID forced, the operating point moved them by
+# about 40 uV through their 1 kohm, which their 100 us time constant kept for the whole run, and the periods
+# came out 5.5e-5 long at ff_cold.
+HELD = ("vrh", "vrl")
+
+# From code 1023 to code 0 at ff_cold, VCM, VG and FEED rose at the start phase by 1.5, 2.1 and 6.0 mV, about in
+# proportion to the DAC current (slopes in V/A below). The first code after the highest one is started on these
+# slopes, and each later code on the line through the two codes above it.
+FIRST_SLOPES = {"vcm": -45.6, "vg": -63.8, "feed": -187.0}
 
 # At a 2 ns largest step the periods at ff_cold scattered by 1.5% from one cycle to the next, while 1 ns
 # agreed with 0.5 ns within 1e-4. At 1 ns a turn now and then sent Newton away for good (a mismatch sample at
-# code 170), so the runs take 0.7 ns, and a run that stops anyway is run again at 0.5 ns.
+# code 170), so the runs take 0.7 ns, and a run that stops anyway is run again at 0.5 ns. A 1 ns step also read
+# code 1023 at ff_cold 1.4e-4 slow against 0.7 ns, for 5 to 11% fewer iterations.
 MAX_STEPS = (0.7e-9, 0.5e-9)
 PRINT_STEP = 1e-9
 
@@ -42,7 +64,12 @@ SPIKE_STEP = 0.5e-9
 # First and last whole periods must agree within this fraction, about a quarter of a mean step at 2.9 MHz.
 SETTLE_TOLERANCE = 2e-4
 
-# Period plan at typical, T = charge / I + turns, which sets each run's stop time
+# A code started from running values is timed over one whole period on each slope, so its run ends 1.6 periods
+# after the start instead of 2.14. The two periods lie half a period apart, so they must agree within half of
+# SETTLE_TOLERANCE.
+SLOPE_TOLERANCE = 1e-4
+
+# Period plan at typical, T = charge / I + turns, which bounds each run's stop time
 PLAN_CHARGE = 1.142e-11
 PLAN_TURNS = 49.5e-9
 
@@ -153,67 +180,111 @@ def planned_period(current):
     return PLAN_CHARGE / current + PLAN_TURNS
 
 
-def transient_deck(currents, max_step, codes, swing_code=None):
-    """Transients at the given codes in one ngspice run: the code source is altered and the oscillator restarts from the same state.
+def transient_deck(currents, code, max_step, stop, until=None, state=None, swing=False):
+    """One code's transient, from the operating point or, with state, from another code's running values.
 
-    With swing_code, the codes are the one code nearest 2.89 MHz, recorded with the voltage across RREAD at the
-    spike's step.
+    With until, an edge and a count such as ("fall", 2), the run ends at that crossing of PERIOD_LEVEL. With swing,
+    the voltage across RREAD is recorded at the spike's step.
     """
-    order = sorted(codes, key=lambda code: -code)
-    first = order[0]
     lines = ["DCO periods with VSW loaded", f".include {HEADER}", f".include {NETLIST}",
              f".include {ROOT}/design/spice/oscillator.spice", f".include {ROOT}/benches/resonator_load.spice",
              # Plain Newton diverges on the delay line's inverter chain and leaves NaN behind for the
              # homotopy that follows, so the operating point goes straight to gmin stepping.
-             ".option method=gear reltol=1e-4 noopiter",
-             f"vdd vdd 0 {VDD}", REFERENCES, f"vcode code 0 {first}", *decoder(),
+             ".option method=gear reltol=1e-4 noopiter" + (" autostop" if until else ""),
+             f"vdd vdd 0 {VDD}", REFERENCES, f"vcode code 0 {code}", *decoder(),
              "* held delay code of the middle of the range",
              f"vd3 DLY[3] 0 {VDD}", "vd2 DLY[2] 0 0", "vd1 DLY[1] 0 0", "vd0 DLY[0] 0 0",
              f"xosc vdd 0 ibias vrh vrl {THERM} {BIN} {DLY} vsw chop chopb oscillator",
              "xload vsw resonator_load",
              "cchop chop 0 100f", "cchopb chopb 0 100f",
-             "* start at the mid-level on the rising slope, ramp sinking from VG, comparators and latch to match",
-             f".ic v(vsw)={START_VSW} v(xosc.vg)={VIRTUAL_GROUND} v(xosc.feed)=0.35",
-             ".ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0",
-             f".ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={VDD}",
-             ".control", "save v(vsw)"]
-    if swing_code is not None:
-        lines.append("save v(xload.vin) v(xload.vret)")
+             "* start at the mid-level on the rising slope, ramp sinking from VG, comparators and latch to match"]
+    if state is None:
+        lines.append(f".ic v(vsw)={START_VSW} v(xosc.vg)={VIRTUAL_GROUND} v(xosc.feed)=0.35")
+    else:
+        lines.append(f".ic v(vsw)={START_VSW} " + " ".join(f"v({node})={state[name]:.7f}"
+                                                         for name, node in CARRIED.items()))
+    lines += [".ic v(xosc.set)=0 v(xosc.reset)=0 v(xosc.mid)=0",
+              f".ic v(xosc.xlatch.qi)=0 v(xosc.xlatch.qbi)={VDD}"]
+    if until:
+        lines += ["* end the run once its last period is complete",
+                  f".meas tran last_crossing when v(vsw)={PERIOD_LEVEL} {until[0]}={until[1]}"]
 
-    # Each run needs 3.14 periods. The first one is given a quarter more to cover the corners, and the others
-    # are scaled by the ratio of its measured period to the plan, which varies by about 4% over the codes.
-    lines.append("let ratio = 1.25")
-    for code in order:
-        stop = 3.4 * planned_period(currents[code])
-        step = min(SPIKE_STEP, max_step) if code == swing_code else max_step
-        lines += [f"alter vcode dc = {code}",
-                  f"let stop = {stop:.6e} * ratio",
-                  f"tran {PRINT_STEP:.3g} $&stop 0 {step:.3g}",
-                  "rusage all"]
-        if code == swing_code:
-            lines.append(f"wrdata period_{code}.txt v(vsw) v(xload.vin,xload.vret)")
-        else:
-            lines.append(f"wrdata period_{code}.txt v(vsw)")
-        if code == first:
-            lines += [f"meas tran first_rise when v(vsw)={PERIOD_LEVEL} rise=1",
-                      f"meas tran third_rise when v(vsw)={PERIOD_LEVEL} rise=3",
-                      f"let ratio = (third_rise - first_rise) / 2 / {planned_period(currents[code]):.6e}"]
+    lines += [".control", "save v(vsw)"]
+    if swing:
+        lines += ["save v(xload.vin) v(xload.vret)", f"tran {PRINT_STEP:.3g} {stop:.9e} 0 {max_step:.3g}",
+                  "rusage all", f"wrdata period_{code}.txt v(vsw) v(xload.vin,xload.vret)"]
+    else:
+        carried = " ".join(f"v({node})" for node in CARRIED.values())
+        lines += [f"save {carried}", f"tran {PRINT_STEP:.3g} {stop:.9e} 0 {max_step:.3g}", "rusage all",
+                  f"wrdata period_{code}.txt v(vsw) {carried}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_transients(stem, currents, codes, swing_code=None):
-    """Run a transient deck, again at a smaller largest step if its time step collapses."""
-    for attempt, max_step in enumerate(MAX_STEPS):
-        last = attempt == len(MAX_STEPS) - 1
-        if run(stem, transient_deck(currents, max_step, codes, swing_code), may_collapse=not last) is not None:
+def run_transient(currents, code, stop, until=None, state=None, swing=False):
+    """Run one code's transient, again at a smaller largest step if its time step collapses."""
+    steps = sorted({min(SPIKE_STEP, step) for step in MAX_STEPS}, reverse=True) if swing else MAX_STEPS
+    for attempt, max_step in enumerate(steps):
+        last = attempt == len(steps) - 1
+        deck = transient_deck(currents, code, max_step, stop, until, state, swing)
+        if run(f"period_{code}", deck, may_collapse=not last) is not None:
             return
-        print(f"{stem}: the time step collapsed at a {max_step * 1e9:.1f} ns largest step, so the run is "
-              f"repeated at {MAX_STEPS[attempt + 1] * 1e9:.1f} ns", flush=True)
+        print(f"period_{code}: the time step collapsed at a {max_step * 1e9:.1f} ns largest step, so the run is "
+              f"repeated at {steps[attempt + 1] * 1e9:.1f} ns", flush=True)
+
+
+def start_state(currents, states, code):
+    """Carried nodes for a code's start, on a line in the DAC current from the codes run above it."""
+    above = sorted(known for known in states if known > code)[:2]
+    nearest = states[above[0]]
+    if len(above) == 2:
+        other = states[above[1]]
+        slopes = {name: (nearest[name] - other[name]) / (currents[above[0]] - currents[above[1]]) for name in CARRIED}
+    else:
+        slopes = FIRST_SLOPES
+    return {name: nearest[name] + slopes.get(name, 0.0) * (currents[code] - currents[above[0]]) for name in CARRIED}
+
+
+def carried_state(code):
+    """Carried nodes of a fixed code's record at its last rise through START_VSW, the held ones at its start."""
+    try:
+        time, traces = read_wrdata(WORKDIR / f"period_{code}.txt", 1 + len(CARRIED))
+        starts = crossings(time, traces[0], START_VSW, "rise")
+        if starts.size == 0:
+            raise MeasureError(f"VSW never rises through {START_VSW} V")
+    except (MeasureError, WaveformError) as error:
+        fail(f"code {code}: {error}")
+    return {name: float(trace[0] if name in HELD else np.interp(starts[-1], time, trace))
+            for name, trace in zip(CARRIED, traces[1:])}
+
+
+def slope_periods(code):
+    """Mean period of a code started from running values, over one whole period on each slope, and those two periods."""
+    try:
+        time, traces = read_wrdata(WORKDIR / f"period_{code}.txt", 1 + len(CARRIED))
+        rises = crossings(time, traces[0], PERIOD_LEVEL, "rise")
+        if rises.size < 2:
+            raise MeasureError(f"{rises.size} rises through {PERIOD_LEVEL} V; a whole period needs two")
+        falls = crossings(time, traces[0], PERIOD_LEVEL, "fall")
+        falls = falls[falls > rises[0]]
+        if falls.size < 2:
+            raise MeasureError(f"{falls.size} falls through {PERIOD_LEVEL} V; a whole period needs two")
+        rising, falling = rises[1] - rises[0], falls[1] - falls[0]
+        mean = 0.5 * (rising + falling)
+        if abs(rising - falling) > SLOPE_TOLERANCE * mean:
+            raise MeasureError(f"the period on the rising slope ({rising * 1e9:.3f} ns) and on the falling slope "
+                               f"({falling * 1e9:.3f} ns) differ by {abs(rising - falling) / mean:.2e} of the mean, "
+                               f"more than {SLOPE_TOLERANCE:.1e}, so the oscillator has not settled")
+    except (MeasureError, WaveformError) as error:
+        fail(f"code {code}: {error}")
+    return float(mean), float(rising), float(falling)
 
 
 def settled(code, signals):
-    """Settled mean period of one transient, its first and last periods and crossings, and its record."""
+    """Settled mean period of a run from the operating point, its first and last periods and crossings, and its record.
+
+    The record before the first rise through PERIOD_LEVEL is left out, and so is the first period.
+    """
     try:
         time, traces = read_wrdata(WORKDIR / f"period_{code}.txt", signals)
         rising = crossings(time, traces[0], PERIOD_LEVEL, "rise")
@@ -245,12 +316,24 @@ def main():
     if np.any(np.diff(currents) <= 0):
         print("DAC current is not monotonic", flush=True)
 
-    run_transients("periods", currents, FIXED_CODES)
-    periods = {}
-    for code in FIXED_CODES:
-        periods[code], first, last, *_ = settled(code, 1)
-        print(f"code {code}: {currents[code] * 1e6:.3f} uA, {1e-6 / periods[code]:.5f} MHz, first and last periods "
-              f"{first * 1e9:.3f} and {last * 1e9:.3f} ns", flush=True)
+    # Run the highest code first, from the operating point, and leave out its first period, which the
+    # comparators' pull on VMID lengthens. Each lower code then starts from running values.
+    periods, states = {}, {}
+    ratio = 1.25
+    for code in sorted(FIXED_CODES, reverse=True):
+        plan = planned_period(currents[code])
+        if not states:
+            run_transient(currents, code, 3.4 * ratio * plan, until=("rise", 4))
+            periods[code], first, last, *_ = settled(code, 1 + len(CARRIED))
+            detail = f"first and last periods {first * 1e9:.3f} and {last * 1e9:.3f} ns"
+        else:
+            state = start_state(currents, states, code)
+            run_transient(currents, code, 3.4 * ratio * plan, until=("fall", 2), state=state)
+            periods[code], rising, falling = slope_periods(code)
+            detail = f"periods on the rising and falling slopes {rising * 1e9:.3f} and {falling * 1e9:.3f} ns"
+        states[code] = carried_state(code)
+        ratio = periods[code] / plan
+        print(f"code {code}: {currents[code] * 1e6:.3f} uA, {1e-6 / periods[code]:.5f} MHz, {detail}", flush=True)
 
     # Take the seventh point at the code that the first six put nearest 2.89 MHz.
     fit, _ = period_fit(currents, periods)
@@ -260,7 +343,11 @@ def main():
         fail(f"code {swing_code}, nearest {SWING_MHZ} MHz, is already a fixed transient point")
     print(f"code {swing_code} lies nearest {SWING_MHZ} MHz by the fit ({frequency[swing_code] / 1e6:.5f} MHz)",
           flush=True)
-    run_transients("swing", currents, [swing_code], swing_code)
+    # Run the swing code from the operating point to the same stop time as before. At ff_cold the turn spike at
+    # this step reads between 1.80 and 1.90 of the square from one top turn to the next, and the figure is the
+    # largest over the record, so a shorter record or another start reads up to 0.05 lower.
+    stop = float(f"{3.4 * planned_period(currents[swing_code]):.6e}") * 1.25
+    run_transient(currents, swing_code, stop, swing=True)
     periods[swing_code], first, last, start, stop, time, traces = settled(swing_code, 2)
     print(f"code {swing_code}: {currents[swing_code] * 1e6:.3f} uA, {1e-6 / periods[swing_code]:.5f} MHz, first and "
           f"last periods {first * 1e9:.3f} and {last * 1e9:.3f} ns", flush=True)
