@@ -664,3 +664,25 @@ Start-up bench without an operating point at delay code 1
    the delay bits at VDD's final value from t = 0 while the supply itself started at 0 V, which no logic on
    the same supply can do. The delay bits now ramp with the supply, and the same deck starts in 2.55 us at
    ss_cold with code 1, as it did with code 0.
+
+Each dco point spent a period settling
+   Every transient point of the dco bench started from the operating point, where VMID sits 3.5 mV below the
+   value that it has at the same phase once the oscillator runs, because the comparators' inputs pull it along
+   with VSW. The first period at ff_cold came out 1.3e-3 long and was left out, so each point ran 3.2 to 4.7
+   periods. Code 1023 still runs first from the operating point. Each lower code now starts with VMID, VCM, VG,
+   FEED and the ramp's steering nodes forced with .ic to values on a line in the DAC current through the two
+   codes above it, its run ends at the second fall through 0.70 V, 1.6 periods after the start, and its period
+   is the mean of one whole period on each slope. The swing code is run as before. The bench took 58,366
+   transient iterations at tt and 61,554 at ff_cold against 103,041 and 109,588, with the same figures within
+   3e-5 in frequency.
+
+   Four settings failed on the way. Forcing VMID moved VRH and VRL by about 40 uV in the operating point, which
+   their 100 us time constant kept for the whole run, and every period came out 5.5e-5 long at ff_cold, so VRH
+   and VRL are forced to code 1023's operating point. Without the steering nodes the first high turn came
+   0.1 ns late at ss_cold and code 683's two periods differed by 2.3e-4, because those nodes float between
+   turns and the operating point put them 0.1 to 0.2 V away from where a turn leaves them. A 1 ns largest step
+   read code 1023 at ff_cold 1.4e-4 slow and saved only 5 to 11% of the iterations, so the runs stay at
+   0.7 ns. The swing code started from running values and run for two periods read the turn spike at ff_cold
+   at 1.85 against 1.90, because at 0.5 ns the spike scatters between 1.80 and 1.90 of the square from one top
+   turn to the next and the figure is the largest over the record. Code 1023 keeps its first and last rising
+   periods, because at ff_cold its periods scatter by up to 1.6e-4 from one to the next.
