@@ -278,19 +278,20 @@ Review of the converting readout
        by 0.83 ns rms, about half of it from the triangle's own mid-point, which moves with the window
        comparators' offsets while VMID stays at the ladder's level.
      - blocks a row
-     - Two recorded attempts, neither kept: a reference sampled from the triangle's peak and trough through a
+     - Three recorded attempts, none kept: a reference sampled from the triangle's peak and trough through a
        buffer (worst 0.364%, 6 of 20 out, but the buffer's offset moved CHOP at the corners and it cost 68
-       transistors), and a direction-selected reference offset with a faster comparator (worst 0.517%, 4 of
-       20 out, but the swing at ss_hot and CHOP at ss_cold failed). A reference that follows the triangle
-       without a buffer is still needed.
+       transistors), a direction-selected reference offset with a faster comparator (worst 0.517%, 4 of 20
+       out, but the swing at ss_hot and CHOP at ss_cold failed), and a mid comparator on its own bias with a
+       lead steered by Q and QB (worst 0.677%, 8 of 20 out, and CHOP's lag moved 1.45 ns at ss_cold). The row
+       stands unmet.
      - chop bench at tt with 20 samples; doc/attempts/chop_placement.rst; listed in signoff/pending
    * - X2
      - The held delay code was 0, the end of the range, with the CP residue of one sign at every code.
      - degrades a row
-     - The CHOP line's fixed part is 0.45 ns instead of 0.76 ns (one RC stage driven by the first receiver,
-       one output inverter), which moves the null from below code 0 to about code 1. The mid comparator
-       itself takes 3.1 of the 3.74 ns at the null, so the line alone cannot bring it to code 7 or 8.
-     - the trim search's record in design/spice/chop_trim.spice; listed in signoff/pending (trim_centre)
+     - The CHOP line's fixed part is 0.45 ns instead of 0.76 ns, and the input amplifier's pole capacitor is
+       2.3 pF instead of 1.35 pF, which delays the signal path by 1.6 ns. The trim search then reads -239,
+       -57, -23, +14 and +251 codes at delay codes 0, 6, 7, 8 and 15, so the null lies between codes 7 and 8.
+     - the trim search's record in design/spice/chop_trim.spice (make trim)
    * - X3
      - The held trim file predated three oscillator changes.
      - wrong result
@@ -318,9 +319,11 @@ Review of the converting readout
    * - X7
      - CHOP's lag grew as the slope fell, 3.79 and 6.74 ns at code 100 against 3.83 and 3.86 ns at code 748.
      - degrades a row
-     - Both attempts above made the mean lag flat over the band (3.64 against 3.68 ns, and 3.72 against
-       3.77 ns), but neither was kept, so the lag still depends on the slope.
-     - doc/attempts/chop_placement.rst; listed in signoff/pending (chop_band)
+     - Attempts 2 and 3 above made the mean lag flat over the band (3.72 against 3.77 ns, and 3.65 against
+       3.63 ns), but neither was kept, so the lag still depends on the slope. The chop_band bench holds the
+       placement at the held 2.89 MHz code and at 1.30 MHz at tt as a row, which reads 0.398% at 1.30 MHz
+       (chop_band bench on commit 43017c4).
+     - chop_band bench in CI; doc/attempts/chop_placement.rst; listed in signoff/pending
 
 Review of the work orders after the converting readout
 ------------------------------------------------------
@@ -338,7 +341,7 @@ Review of the work orders after the converting readout
      - Raw iterations weigh an iteration of the oscillator like one of the whole readout.
      - blocks landing
      - CI is counted in transistor-iterations, each run's transient iterations times the transistors it
-       simulates. The chain bench measures the quadrature rejection with a fifth conversion of the CP square
+       simulates. The chain bench measures the quadrature rejection with a fourth conversion of the CP square
        alone at the peak's code (chain.rejection_db), held against the peak conversion's in-phase part, which
        saves a conversion and two code searches at each corner.
      - the README's cost table (run 11)
