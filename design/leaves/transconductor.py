@@ -39,12 +39,13 @@ DEVICES = [
     cap_cmim("CCP", "gp", "VA", w="58e-6", l="58e-6", reason="5 pF coupling, bottom plate on VA"),
     cap_cmim("CCN", "gn", "VSS", w="61e-6", l="61e-6",
              reason="5.6 pF: reference gate at AC ground, holds the offset correction"),
-    rhigh("RHP", "gp", "vgb", w="0.5e-6", l="4000e-6", reason="11 Mohm at ff_cold: corner under 4 kHz"),
-    rhigh("RHN", "gn", "gnb", w="0.5e-6", l="2000e-6",
-          reason="5.5 Mohm: with RNB the same DC path as RHP, for equal gate leakage drops"),
+    rhigh("RHP", "gp", "vgb", w="0.5e-6", l="4120e-6",
+          reason="11.3 Mohm at ff_cold: corner under 4 kHz,\n3.88 kHz at ff, 125 C with bcs passives"),
+    rhigh("RHN", "gn", "gnb", w="0.5e-6", l="2060e-6",
+          reason="5.7 Mohm: with RNB the same DC path as RHP, for equal gate leakage drops"),
     cap_cmim("CNB", "gnb", "VSS", w="75e-6", l="75e-6",
              reason="8.4 pF: holds RHN's far end, so gn droops 1% in a window"),
-    rhigh("RNB", "gnb", "vgb", w="0.5e-6", l="2000e-6", reason="5.5 Mohm, matches RHN"),
+    rhigh("RNB", "gnb", "vgb", w="0.5e-6", l="2060e-6", reason="5.7 Mohm, matches RHN"),
 
     # input pair
     pmos("MPP", "outp", "gp", "tail", "tail", w="160u", l="0.5u", ng=16,
