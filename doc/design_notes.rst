@@ -664,3 +664,104 @@ Start-up bench without an operating point at delay code 1
    the delay bits at VDD's final value from t = 0 while the supply itself started at 0 V, which no logic on
    the same supply can do. The delay bits now ramp with the supply, and the same deck starts in 2.55 us at
    ss_cold with code 1, as it did with code 0.
+
+Transconductor pair out of saturation at ff, 125 C and 1.08 V
+   At the ff_hot_low crossing the chain's in-phase gain fell to 13.4 codes a microvolt, and core_window read
+   45.0 mV of VOD against 69.9 mV at ss_hot_bcs, although core_gm put both Gm within 5% (388 and 405 uS).
+   Leakage was ruled out first. In the core_window deck at ff_hot_low with the peak sine and the discharge
+   leaf added with DIS low, the off reset, commutator and dump switches on IOP and ION carried under 10 pA
+   each, the integrator's input gates 17 pA and the discharge leaf's steering switches 0.3 pA, against about
+   46 nA of signal a side. The run-down that followed fell at 15.19 mV/us before and after the fix below.
+
+   The pair's gates sat at 0.24 VDD, and at ff and 125 C its VSG is only 0.24 V, so the tail stood 92 mV
+   above the outputs, under the pair's VDsat of 148 mV. Each pair transistor then had 67 uS of output
+   conductance, against 9.9 uS at ss_hot_bcs (operating point with EN low). In the window the outputs carry
+   about 0.37 mV of the 2.89 MHz signal between them, the error of the integrator's virtual grounds, and that
+   conductance returned it as a current against the signal. Demodulated with CHOP over the window, the pair's
+   current was 64 nA for 0.2 mV between its gates, against 93 nA at ss_hot_bcs. The same conductance let the
+   offset null settle 0.54 mV away from the pair's balance, because the null sees the outputs on the dump
+   resistors 2.4 mV apart, and the held correction then drifted the window without signal by -1.14 mV.
+
+   The divider now places the gates at 0.32 VDD (RCM 13 kohm, RGB 76 kohm) and leaves vcm where it was, so
+   the pair has 174 mV at ff_hot_low and the tail keeps 0.29 V at ss_cold against its VDsat of 0.20 V. Two
+   follow-on changes keep the other rows where they were:
+
+   - With the pair saturated its gate capacitance fell, and the high-pass corner at ff_hot_low rose from
+     3.99 to 4.0004 kHz. RHP, RHN and RNB are 3% longer, which gives 3.88 kHz.
+   - The null amplifier's output must now sit at 0.32 VDD while its mirror diode stayed near 0.21 VDD, and
+     the mismatch of their drain voltages moved the null's residue from 0.04 to 0.12 mV at tt (operating
+     point). core_offset then read 36.9 and 34.1 dB at tt and ss_hot. RAS (670 kohm of rhigh) under the
+     mirror's shared sources lifts the diode by about 0.1 V.
+
+   No transistor was added or resized, and the leaf gained one resistor. The table compares a2aded4 with
+   cff748f at the locked corners (`signoff sim signoff/shuri.toml BENCH --corner CORNER --samples 0`).
+   The before column of core_window and core_gm comes from the same decks with a2aded4's cells, and that
+   of core_offset, loop and noise from run 11, whose core is the same.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - core_window.vod_mv
+        - 84.07 to 85.05
+        - 59.13 to 60.27
+        - 94.57 to 94.95
+        - 112.98 to 114.99
+      * - core_window.pair_vsd_mv
+        - 200.1 to 295.7
+        - 173.4 to 260.2
+        - 294.5 to 382.1
+        - 186.1 to 290.6
+      * - core_window.gm_tail_vsd_mv
+        - 548.9 to 455.2
+        - 490.5 to 406.5
+        - 372.9 to 288.4
+        - 645.3 to 542.4
+      * - core_gm.gm_us
+        - 525.8 to 529.8
+        - 414.3 to 416.8
+        - 649.2 to 650.5
+        - 632.6 to 641.6
+      * - core_gm.hp_khz
+        - 2.159 to 2.094
+        - 1.999 to 1.940
+        - 1.356 to 1.315
+        - 2.705 to 2.624
+      * - core_gm.gm_input_nv
+        - 10.63 to 10.53
+        - 13.72 to 13.58
+        - 8.31 to 8.27
+        - 8.66 to 8.53
+      * - core_offset.contrast_db
+        - 40.4 to 42.3
+        - 36.6 to 39.2
+        - 45.4 to 40.6
+        - 38.0 to 38.8
+      * - loop.pm_deg
+        - 74.8 to 74.6
+        - 75.6 to 75.1
+        - 81.3 to 81.2
+        - 73.3 to 73.1
+      * - loop.cm_pm_deg
+        - 66.7 to 66.7
+        - 67.9 to 68.0
+        - 69.1 to 69.2
+        - 64.2 to 64.3
+      * - noise.input_nv
+        - 2.45 to 2.45
+        - 3.58 to 3.58
+        - 2.00 to 2.00
+        - 1.79 to 1.79
+
+   The offset row's worst corner rises from 36.6 to 38.8 dB, while ss_cold falls by 4.8 dB, because a
+   fixed lift of the diode cannot follow both its VGS and the divider over the corners. The integrator's
+   phase margin falls by up to 0.5 degree.
+   front_amp (the leaf's load on VA) reads as before, and front_bias, front_discharge and front_zc hold no
+   transconductor. The crossing runs, with the chain at
+   ff_hot_low, are in doc/runs/crossings.rst. The held trim file still records the transconductor of
+   a2aded4, so the chain and chop benches stop until the trim search is run again on this circuit, and no
+   chain ran at the locked corners.
