@@ -17,7 +17,7 @@ PORTS = [
 NOTES = [
     "Transconductor with commutator",
     "VDD 1.08 to 1.32 V, 80 uA at typical",
-    "Gm 0.52 mS differential at 2.89 MHz (0.41 to 0.65 mS over corners), high-pass corner 1.4 to 2.7 kHz",
+    "Gm 0.52 mS differential at 2.89 MHz (0.41 to 0.65 mS over corners), high-pass corner 1.3 to 2.6 kHz",
     "VA 0.45 to 0.7 V DC, AC-coupled, outputs held near 0.375 VDD",
     "Output offset nulled on gn while EN is low, held while EN is high",
 ]
