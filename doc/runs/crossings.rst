@@ -125,9 +125,9 @@ These ran on commit bc84a11. Every row that applies to these benches was met at 
      - 69.5
 
 The high-pass corner comes within 1% of its 4 kHz limit at ss_hot_bcs and ff_hot_low, where the bcs passives
-lower both the resistance and the capacitance of the AC coupling. The discharge leaf's supply current reaches its
-typical budget of 60 uA at ff_hot_low, a crossing that the budget does not cover. The offset case keeps
-18 dB at ff_hot_low, where the offset null leaves 43 codes at +5 mV.
+lower both the resistance and the capacitance of the AC coupling. The discharge leaf's supply current
+reaches its typical budget of 60 uA at ff_hot_low, a crossing that the budget does not cover. The offset
+case keeps 18 dB at ff_hot_low, where the offset null leaves 43 codes at +5 mV.
 
 Oscillator
 ----------
@@ -265,12 +265,13 @@ The benches ran at ff_hot_low on commit a2aded4 (before) and on cff748f (after),
      - 6.72
      -
 
-The a2aded4 column of every bench but core_window comes from the first table (commit bc84a11, whose
-core and front leaves are those of a2aded4). The integrator's phase margin at ff_hot_low falls to 71.1
-degrees, in line with ss_hot_bcs (70.3), where the pair was already saturated. Linearity reads -0.98% against 2.04% before and -0.13% at ss_hot_bcs,
-and what remains was not traced. front_bias, front_discharge and front_zc hold no transconductor. On
-fac281b they read 10.20 to 10.42 uA, 34.3 and 35.1 nA with 60.0 uA of supply, and 11.2 mV of kick
-recovering in 6.7 ns with -0.20 mV of hysteresis (front_zc's deck has changed since bc84a11).
+The a2aded4 column of every bench but core_window comes from the first table (commit bc84a11, whose core and
+front leaves are those of a2aded4). The integrator's phase margin at ff_hot_low falls to 71.1 degrees, in
+line with ss_hot_bcs (70.3), where the pair was already saturated. Linearity reads -0.98% against 2.04%
+before and -0.13% at ss_hot_bcs. Without signal the window now ends at +0.68 mV of VOD against -1.14 mV
+before, which accounts for it. front_bias, front_discharge and front_zc hold no transconductor. On fac281b
+they read 10.20 to 10.42 uA, 34.3 and 35.1 nA with 60.0 uA of supply, and 11.2 mV of kick recovering in 6.7
+ns with -0.20 mV of hysteresis (front_zc's deck has changed since bc84a11).
 
 At the other crossings the change moves the high-pass corner from 3.97 to 3.86 kHz (ss_hot_bcs), 2.69 to
 2.61 kHz (ss_cold_bcs) and 1.37 to 1.33 kHz (ff_cold_wcs). core_offset reads 30.5, 38.2 and 41.6 dB there,
@@ -278,7 +279,7 @@ against 30.2, 38.6 and 44.6 dB before. Both come from
 ``signoff sim benches/crossings.toml BENCH --corner ss_hot_bcs,ss_cold_bcs,ff_cold_wcs --samples 0`` on
 cff748f, and core_window and loop were not run again at those three crossings.
 
-The chain bench then ran once at ff_hot_low on fac281b, ahead of the null amplifier's change of cff748f:
+The chain bench then ran once at ff_hot_low on cff748f:
 
 ``signoff sim benches/crossings.toml chain --corner ff_hot_low --samples 0 --out build/cross/chain_ff_hot_low``
 
@@ -293,31 +294,31 @@ limited them to two in a local copy of benches/conversion.py.
 
    * - Figure
      - b2e5f51
-     - fac281b
+     - cff748f
      - Row
    * - Codes at the peak, 2% below and 2% above
      - -196, +63, +60
-     - -290, +74, +71
+     - -292, +73, +69
      -
    * - Peak contrast
      - 9.86 dB
-     - 11.86 dB
+     - 12.04 dB
      - met (at least 10)
    * - Peak code
      - 196
-     - 290
+     - 292
      - missed (300 to 1500)
    * - In-phase part and its demodulated input
      - -258 codes, 19.3 uV
-     - -365 codes, 19.26 uV
+     - -366 codes, 19.26 uV
      -
    * - CP square alone at the peak's code
      - +60 codes
-     - +72 codes
+     - +71 codes
      -
    * - Quadrature rejection
      - 38.1 dB
-     - 39.5 dB
+     - 39.7 dB
      - met (at least 38), stretch missed
    * - Power
      - 1.21 mW
@@ -325,13 +326,14 @@ limited them to two in a local copy of benches/conversion.py.
      - met
    * - Period drift, motional amplitude against its phasor
      - 0.0025%, 3.6%
-     - 0.0013%, 3.6%
+     - 0.0018%, 3.4%
      - met
 
-The in-phase gain is now 18.9 codes a microvolt, against 13.4 before and 36.4 at tt (run 10). The front
+The in-phase gain is now 19.0 codes a microvolt, against 13.4 before and 36.4 at tt (run 10). The front
 amplifier's gain, the transconductor's Gm and the discharge current give 0.57 of tt together at this
-crossing (6.72 against 8.93, 407 against 530 uS, 34.7 against 34.0 nA), against 0.52 measured, and
-the rest was not traced. The CP residue of +72 codes still sets both 2%-off readings and takes as much off the peak.
+crossing (6.72 against 8.93, 407 against 530 uS, 34.7 against 34.0 nA), against 0.52 measured, and the rest
+was not traced. The CP residue of +71 codes still sets both 2%-off readings and takes as much off the peak.
 
-The four conversions took 709, 539, 530 and 511 s of analysis (ngspice's rusage) and 24.5 minutes of wall
-time. The peak_code_typical row is printed at this crossing too, although it applies at tt only.
+The four conversions took 640, 492, 486 and 505 s of analysis (ngspice's rusage) and 21.7 minutes of wall
+time. The peak_code_typical row is printed at this crossing too, although it applies at tt only. The same
+bench on fac281b, before the null amplifier's change, read -290, +74 and +71 (11.86 dB, residue +72).
