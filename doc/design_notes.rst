@@ -545,9 +545,12 @@ capacitive division of about 0.75 at az_p and az_n.
 
 You can measure the residual offset with the front_zc bench (benches/front_zc.sp). The bench holds VOD at
 60 mV, resets it to zero with RST high for 200 ns, holds 60 mV of the other sign for 5 us with the latch
-idle, and then ramps VOD by 10 mV/us through zero while the latch is strobed at 100 MHz. The offset is the
-mean of the trip points of a rising and a falling ramp, read at the strobe edges (0.1 mV apart), and the
-hysteresis is their difference, which includes the strobe step and the preamplifier's lag.
+idle, and then ramps VOD by 20 mV/us through zero while the latch is strobed at 100 MHz. The offset is the
+mean of the trip points of a rising and a falling ramp, read at the strobe edges (0.2 mV apart), and the
+hysteresis is their difference, which includes the strobe step and the preamplifier's lag. The table below
+was made when the ramp was 10 mV/us (0.1 mV a strobe). With the present ramp the bench reads 0.2 mV of
+hysteresis at tt, one strobe step, and the same offsets in three samples
+(``signoff sim signoff/shuri.toml front_zc --corner tt --samples 3 -j 2`` on commit 379830e).
 
 .. list-table:: Zero-cross figures on the schematic
    :header-rows: 1
