@@ -549,7 +549,7 @@ idle, and then ramps VOD by 20 mV/us through zero while the latch is strobed at 
 mean of the trip points of a rising and a falling ramp, read at the strobe edges (0.2 mV apart), and the
 hysteresis is their difference, which includes the strobe step and the preamplifier's lag. The table below
 was made when the ramp was 10 mV/us (0.1 mV a strobe). With the present ramp the bench reads 0.2 mV of
-hysteresis at tt, one strobe step, and the same offsets in three samples
+hysteresis at tt, one strobe step, and offsets of -0.9 to +0.7 mV in three mismatch samples
 (``signoff sim signoff/shuri.toml front_zc --corner tt --samples 3 -j 2`` on commit 379830e).
 
 .. list-table:: Zero-cross figures on the schematic
