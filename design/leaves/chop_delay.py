@@ -13,7 +13,7 @@ PORTS = [
 
 NOTES = [
     "CHOP delay, two equal rppd and cap_cmim stages, DLY[3:0] adds binary-weighted capacitors to both\n"
-    "0.2 ns a code at typical, about 0.5 ns at code 0 from IN to CHOP\n"
+    "about 0.24 ns a code at typical, 0.14 ns from code 0 to 1, about 0.5 ns at code 0 from IN to CHOP\n"
     "the first receiver drives the second stage, so the stages see opposite edges\n"
     "and rising and falling delays match\n"
     "CHOP and CHOPB drive 100 fF each",
@@ -24,7 +24,7 @@ def stage(index, driver, node, out):
     first = index == 1
     devices = [
         rppd(f"RD{index}", driver, node, w="2e-6", l="7e-6",
-             reason="0.9 k, 0.2 ns a code with the 73 fF unit" if first else ""),
+             reason="0.9 k, about 0.24 ns a code with the 73 fF unit" if first else ""),
         pmos(f"MPR{index}", out, node, "VDD", "VDD", w="4u" if first else "1u", l="0.13u",
              reason="receiver, drives the second stage" if first else "receiver, threshold near VDD / 2"),
         nmos(f"MNR{index}", out, node, "VSS", "VSS", w="2u" if first else "0.5u", l="0.13u"),
