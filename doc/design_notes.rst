@@ -49,7 +49,18 @@ Input noise 4.42 nV/rtHz at ss_hot
 
 Amplifier pole at 170 MHz
    The transconductor loads VA with about 0.4 pF, not the 2 pF assumed, so the output pole and the delay that
-   CHOP must match moved. A 1.35 pF cap_cmim on VOUT holds the pole near 50 MHz.
+   CHOP must match moved. A 1.35 pF cap_cmim on VOUT held the pole near 50 MHz.
+
+CHOP's null sat near delay code 1
+   With the mid comparator taking 3.1 ns of CHOP's lag and the line's fixed part at 0.45 ns, the CP residue
+   nulled near delay code 1 of 0 to 15 (trim search on commit b2e5f51), so a part whose null lies earlier could
+   not be trimmed toward it. The signal path now carries the difference. CPOLE is 2.3 pF (39.4 um square),
+   which puts the amplifier's pole near 34 MHz and its group delay at 2.89 MHz at 4.65 ns against 3.07 ns
+   (AC runs of a copy of the front_amp deck at tt with the capacitor changed). The trim search on the final
+   circuit reads -242, -58, -24, +14 and +254 codes at delay codes 0, 6, 7, 8 and 15 (make trim on commit
+   6a3584b's circuit), so the null lies between codes 7 and 8. The delay from RLOAD and CPOLE moves with the
+   passive corners in the same direction as CHOP's lag. In the same AC copies it moved by +0.61, +0.41 and
+   -0.54 ns at ss_hot, ss_cold and ff_cold against tt, where it had moved by +0.50, +0.36 and -0.43 ns.
 
 Zero-cross latch decided wrong at 0.1 mV
    NAND set/reset gates loaded the StrongARM outputs differently, depending on the state held. Equal inverters
