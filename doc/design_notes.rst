@@ -49,18 +49,26 @@ Input noise 4.42 nV/rtHz at ss_hot
 
 Amplifier pole at 170 MHz
    The transconductor loads VA with about 0.4 pF, not the 2 pF assumed, so the output pole and the delay that
-   CHOP must match moved. A 1.35 pF cap_cmim on VOUT held the pole near 50 MHz.
+   CHOP must match moved. A 1.35 pF cap_cmim on VOUT holds the pole near 50 MHz.
 
 CHOP's null sat near delay code 1
    With the mid comparator taking 3.1 ns of CHOP's lag and the line's fixed part at 0.45 ns, the CP residue
-   nulled near delay code 1 of 0 to 15 (trim search on commit b2e5f51), so a part whose null lies earlier could
-   not be trimmed toward it. The signal path now carries the difference. CPOLE is 2.3 pF (39.4 um square),
-   which puts the amplifier's pole near 34 MHz and its group delay at 2.89 MHz at 4.65 ns against 3.07 ns
-   (AC runs of a copy of the front_amp deck at tt with the capacitor changed). The trim search on the final
-   circuit reads -242, -58, -24, +14 and +254 codes at delay codes 0, 6, 7, 8 and 15 (make trim on commit
-   6a3584b's circuit), so the null lies between codes 7 and 8. The delay from RLOAD and CPOLE moves with the
-   passive corners in the same direction as CHOP's lag. In the same AC copies it moved by +0.61, +0.41 and
-   -0.54 ns at ss_hot, ss_cold and ff_cold against tt, where it had moved by +0.50, +0.36 and -0.43 ns.
+   nulls near delay code 1 of 0 to 15 (trim search on commit b2e5f51), so a part whose null lies earlier can't
+   be trimmed toward it. Commit 85069cf let the signal path carry the difference. CPOLE of 2.3 pF (39.4 um
+   square) put the amplifier's pole near 34 MHz and its group delay at 2.89 MHz at 4.65 ns against 3.07 ns
+   (AC runs of a copy of the front_amp deck at tt with the capacitor changed), and the trim search then read
+   -242, -58, -24, +14 and +254 codes at delay codes 0, 6, 7, 8 and 15, a null between codes 7 and 8.
+
+   Run 12 held delay code 8 and read a CP residue of +104 codes at ss_hot, against +31 in run 11 at code 1,
+   and +135 and +133 at 2% off the peak at ss_cold, against -36 and -44. The contrast at ss_hot fell to
+   9.77 dB and the rejection to 37.7 dB, under both rows. In the same AC copies the signal path's delay moved
+   by only +0.61 and +0.41 ns at ss_hot and ss_cold, so CHOP itself came later at the slow corners. The
+   likely cause, not yet simulated on its own, is the line's switches. Each 0.5/0.13 um switch in series
+   with a 73 fF unit has a few kohm at tt, more than the 0.9 kohm resistor, so the switches set most of the
+   0.24 ns step and slow at ss and 1.08 V, and at code 8 eight units hang on them against one at code 1.
+   The design was returned to CPOLE of 1.35 pF and delay code 1. A line whose step comes from its rppd
+   resistors, with switches well under a tenth of their resistance, is needed before the null can sit in
+   the middle of the range.
 
 Zero-cross latch decided wrong at 0.1 mV
    NAND set/reset gates loaded the StrongARM outputs differently, depending on the state held. Equal inverters
@@ -739,7 +747,7 @@ Transconductor pair out of saturation at ff, 125 C and 1.08 V
    offset null settle 0.54 mV away from the pair's balance, because the null sees the outputs on the dump
    resistors 2.4 mV apart, and the held correction then drifted the window without signal by -1.14 mV.
 
-   The divider now places the gates at 0.32 VDD (RCM 13 kohm, RGB 76 kohm) and leaves vcm where it was, so
+   Commit cff748f places the gates at 0.32 VDD (RCM 13 kohm, RGB 76 kohm) and leaves vcm where it was, so
    the pair has 174 mV at ff_hot_low and the tail keeps 0.29 V at ss_cold against its VDsat of 0.20 V. Two
    follow-on changes keep the other rows where they were:
 
@@ -750,6 +758,8 @@ Transconductor pair out of saturation at ff, 125 C and 1.08 V
      point). core_offset then read 36.9 and 34.1 dB at tt and ss_hot. RAS (670 kohm of rhigh) under the
      mirror's shared sources lifts the diode by about 0.1 V.
 
+   The change is not in the design yet. It moves the transconductor, so the trim search must run on it, and
+   it was taken out with the signal path's longer delay (next note) after run 12, whose trim held both.
    No transistor was added or resized, and the leaf gained one resistor. The table compares a2aded4 with
    cff748f at the locked corners (`signoff sim signoff/shuri.toml BENCH --corner CORNER --samples 0`).
    The before column of core_window and core_gm comes from the same decks with a2aded4's cells, and that
