@@ -199,7 +199,8 @@ The readout converts at ff_hot_low but misses two rows. The in-phase gain is 13.
 demodulated input, against 36.4 at tt (run 10), and the CP residue of +60 codes sets both 2%-off readings.
 The front amplifier's gain and the transconductor's Gm are both low at this crossing (6.7 and 388 uS in
 the benches above), but together they account for only part of the fall. The rest came from the
-transconductor's input pair, which left saturation at this crossing, and the next section gives the mend.
+transconductor's input pair, which left saturation at this crossing. The next section gives a mend that
+was run on commit cff748f but is not in the design yet, because the trim search must run on it first.
 
 Transconductor pair at ff_hot_low
 ---------------------------------
@@ -207,7 +208,8 @@ Transconductor pair at ff_hot_low
 At ff and 125 C the pair's VSG is only 0.24 V, so with its gates at 0.24 VDD the tail stood 92 mV above
 the outputs, under the pair's VDsat of 148 mV, and each pair transistor had 67 uS of output conductance
 against 9.9 uS at ss_hot_bcs. That conductance turned the signal on the integrator's virtual grounds into a
-current against the signal, and it moved the offset null (see the design notes). Three commits mend it.
+current against the signal, and it moved the offset null (see the design notes). Three commits mend it,
+and the design was returned to the earlier transconductor after CI run 12, so they stay in the history.
 Commit 37ea0ee places the gates at 0.32 VDD. Commit fac281b makes the gate bias resistors 3% longer,
 because with the pair saturated the high-pass corner at ff_hot_low had risen from 3.99 to 4.0004 kHz.
 Commit cff748f lifts the offset null amplifier's mirror by 0.1 V so that it follows the raised gates,
