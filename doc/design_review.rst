@@ -288,10 +288,13 @@ Review of the converting readout
    * - X2
      - The held delay code was 0, the end of the range, with the CP residue of one sign at every code.
      - degrades a row
-     - The CHOP line's fixed part is 0.45 ns instead of 0.76 ns, and the input amplifier's pole capacitor is
-       2.3 pF instead of 1.35 pF, which delays the signal path by 1.6 ns. The trim search then reads -239,
-       -57, -23, +14 and +251 codes at delay codes 0, 6, 7, 8 and 15, so the null lies between codes 7 and 8.
-     - the trim search's record in design/spice/chop_trim.spice (make trim)
+     - The CHOP line's fixed part is 0.45 ns instead of 0.76 ns, which moves the null from below code 0 to
+       about code 1. A 2.3 pF pole capacitor on the input amplifier delayed the signal path by 1.6 ns and put
+       the null between codes 7 and 8, but at code 8 the CP residue rose to +104 codes at ss_hot (run 12,
+       contrast 9.77 dB), likely from the line's switches, which set most of its step and slow at the ss
+       corners. The design holds code 1 again until the line's step comes from its resistors.
+     - the trim search's record in design/spice/chop_trim.spice; run 12; listed in signoff/pending
+       (trim_centre)
    * - X3
      - The held trim file predated three oscillator changes.
      - wrong result
