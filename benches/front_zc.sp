@@ -50,12 +50,11 @@ print vref_v
 * The integrator comes out of the last conversion at 60 mV, is reset to zero with the storage switches closed,
 * then holds 60 mV of the other sign for 5 us before the ramp, so settling and hold are both in the figure.
 * Each strobe costs a few hundred iterations, so the ramps step 0.2 mV a clock over +-4 mV, 5 sigma of the
-* residual offset. The 5 us hold is quiet, so its steps may grow to 10 ns. Every strobe edge is a breakpoint
-* of the clock source.
+* residual offset.
 
 * rising ramp through zero after a negative hold
 alter @vod[pwl] = [ 0 60m 2n 60m 12n 0 300n 0 310n -60m 5.3u -60m 5.31u -4m 5.71u 4m ]
-tran 0.5n 5.72u 0 10n
+tran 0.5n 5.72u 0 2n
 meas tran t_up when v(zc)=$half rise=1 td=5.3u
 let edge_up = floor((t_up - 5.305u) / 10n) * 10n + 5.30505u
 let up_mv = -4 + 20 * (edge_up - 5.31u) / 1u
@@ -74,7 +73,7 @@ print pre_kick_mv pre_recover_ns
 
 * falling ramp through zero after a positive hold
 alter @vod[pwl] = [ 0 -60m 2n -60m 12n 0 300n 0 310n 60m 5.3u 60m 5.31u 4m 5.71u -4m ]
-tran 0.5n 5.72u 0 10n
+tran 0.5n 5.72u 0 2n
 meas tran t_down when v(zc)=$half fall=1 td=5.3u
 let edge_down = floor((t_down - 5.305u) / 10n) * 10n + 5.30505u
 let down_mv = 4 - 20 * (edge_down - 5.31u) / 1u
