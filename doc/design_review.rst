@@ -307,7 +307,7 @@ Review of the converting readout
      - blocks landing
      - tools/ci_cost.py counts each bench's transient iterations and transistors from the run's own logs, and
        the README keeps that table for the last CI run. The rejection is measured inside the chain bench.
-     - the README's cost table (run 11)
+     - the README's cost table (run 14)
    * - X5
      - The contrast at tt rests on 2%-off readings of a few codes, so the model must predict them within
        about a code.
@@ -324,8 +324,8 @@ Review of the converting readout
      - degrades a row
      - Attempts 2 and 3 above made the mean lag flat over the band (3.72 against 3.77 ns, and 3.65 against
        3.63 ns), but neither was kept, so the lag still depends on the slope. The chop_band bench holds the
-       placement at the held 2.89 MHz code and at 1.30 MHz at tt as a row, which reads 0.398% at 1.30 MHz
-       (chop_band bench on commit 43017c4).
+       placement at the held 2.89 MHz code and at 1.30 MHz at tt as a row, which reads 0.396% at 1.30 MHz
+       in runs 13 and 14.
      - chop_band bench in CI; doc/attempts/chop_placement.rst; listed in signoff/pending
 
 Review of the work orders after the converting readout
@@ -346,8 +346,9 @@ Review of the work orders after the converting readout
      - CI is counted in transistor-iterations, each run's transient iterations times the transistors it
        simulates. The chain bench measures the quadrature rejection with a fourth conversion of the CP square
        alone at the peak's code (chain.rejection_db), held against the peak conversion's in-phase part, which
-       saves a conversion and two code searches at each corner.
-     - the README's cost table (run 11)
+       saves a conversion and two code searches at each corner. The dco bench starts each lower code from the
+       running state of the codes above it and runs 1.6 periods, 43% fewer iterations.
+     - the README's cost table (run 14)
    * - Y3
      - A guard on the trim fails every bench once the circuit changes after the trim.
      - blocks CI
