@@ -22,7 +22,7 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 11` is the `.ci/run` of 21 December 2026 on commit 8a0dc57, in a clean clone with an empty HOME and nothing beside it, which ran every bench at the four corners of the specification and ended SIGNOFF OPEN with 26 of 35 specification items met. `run 10` (commit 8398601) is the same circuit with the start-up bench's delay bits held at VDD from t = 0, which failed at ss_cold. `run 9` (commit 018a02a) is the run before the rejection moved into the chain bench, the transconductor gained its offset null, the zero-cross comparator its offset storage and the CHOP line its shorter fixed delay. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 14` is the `.ci/run` of 21 December 2026 on commit cb89bdb, in a clean clone with an empty HOME and nothing beside it, which ran every bench at the four corners of the specification and ended SIGNOFF OPEN with 26 of 36 specification items met. Its circuit is that of run 11 (commit 8a0dc57), and its benches differ from run 11's in the dco bench's shorter transients and the new chop_band bench, so every chain, chop and core figure is the same as run 11's. `run 12` (commit 6a3584b) held delay code 8 with a larger pole capacitor on the input amplifier and was stopped after the chain missed its rows at ss_hot, and `run 13` (commit eaac383) failed on one zero-cross sample whose time step collapsed at a 10 ns largest step. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -39,6 +39,7 @@ Every block is transistors on the schematic and nothing is drawn yet, so every f
 | VSW swing at the code nearest 2.89 MHz, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.6146 | 0.6352 | 0.6156 | 0.6103 | not met (ss_hot) |
 | Spike across RREAD at a turn over the CP square, at the code nearest 2.89 MHz, own row (dco.spike_ratio) | at most 1 | 1.10 | 1.45 | 1.39 | 1.90 | not met (ff_cold, ss_cold, ss_hot, tt) |
 | CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.524, 7 samples outside | | | | not met (tt samples) |
+| CHOP placement at the held 2.89 MHz code and at 1.30 MHz, tt, own row (chop_band.placement_pct) | at most 0.25% | 0.396 at 1.30 MHz | | | | not met |
 | Peak contrast (chain.contrast_db) | at least 10 dB | 34.1 | 22.6 | 25.5 | 35.7 | met |
 | Peak code (chain.peak_code) | 300 to 1500 | 608 | 513 | 829 | 551 | met |
 | Peak code at tt (chain.peak_code) | 540 to 660 | 608 | | | | met |
@@ -51,9 +52,9 @@ Every block is transistors on the schematic and nothing is drawn yet, so every f
 | Zero-cross offset after storage, sigma of 20 samples at tt, own row (front_zc.zc_offset_mv) | at most 1 mV | 0.717 mV | | | | met |
 | Core contrast with 5 mV of transconductor offset and CHOP at its duty limit, own row (core_offset.contrast_db) | at least 10 dB | 40.4 | 36.6 | 45.4 | 38.0 | met |
 
-The quadrature rejection is measured inside the chain bench. A fourth conversion holds the CP square alone, scaled to 360 uV across RREAD at the corner, at the peak's code, and its reading is held against the peak conversion's in-phase part: the peak's reading and its input demodulated with CHOP, each less the CP's share scaled by the two squares' measured amplitudes. At tt in run 11 the CP square alone read -8 codes and the in-phase part -601 codes.
+The quadrature rejection is measured inside the chain bench. A fourth conversion holds the CP square alone, scaled to 360 uV across RREAD at the corner, at the peak's code, and its reading is held against the peak conversion's in-phase part: the peak's reading and its input demodulated with CHOP, each less the CP's share scaled by the two squares' measured amplitudes. At tt in run 14, as in run 11, the CP square alone read -8 codes and the in-phase part -601 codes.
 
-The held CHOP delay code is 1, from the trim search on commit b2e5f51's circuit, whose CP-alone readings were -24, -5, +21, +228 and +465 codes at delay codes 0, 1, 2, 8 and 15 (design/spice/chop_trim.spice). The residue now changes sign inside the range, but its null sits near code 1, not in the middle (pending row trim_centre). The trim file records a fingerprint of every subcircuit that the search simulated, and the chain and chop benches fail when the circuit differs from it.
+The held CHOP delay code is 1, from the trim search on commit b2e5f51's circuit, whose CP-alone readings were -24, -5, +21, +228 and +465 codes at delay codes 0, 1, 2, 8 and 15 (design/spice/chop_trim.spice). The residue changes sign inside the range, but its null sits near code 1, not in the middle (pending row trim_centre). A 2.3 pF pole capacitor on the input amplifier delayed the signal path by 1.6 ns and put the null between codes 7 and 8, but at code 8 run 12 read +104 codes of CP residue at ss_hot, so the design holds code 1 until the CHOP line's step no longer rests on its switches (see the design notes). The trim file records a fingerprint of every subcircuit that the search simulated, and the chain and chop benches fail when the circuit differs from it.
 
 The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners. The price is the step at ff_cold, 2.94 kHz against 3. Widening that margin would move the slow corners' top code toward 1023, and the core's extraction, which adds load to the transconductor and integrator only, does not move the oscillator, so the DAC was left as it is.
 
@@ -88,24 +89,25 @@ Run 9 took 23 minutes 31 seconds of wall time and 167.3 CPU-minutes (user and sy
 
 ## Cost of CI
 
-CI is counted in transistor-iterations: each ngspice run's transient iterations, from its own `rusage all`, times the transistors that it simulates, counted through its subcircuits. This count does not change with the machine's load, while CPU time on these shared machines varies by up to twofold. `tools/ci_cost.py` makes the table below from the logs of run 11, and the last column is ngspice's own analysis timer summed over the bench's runs, which on a loaded machine also counts the time that a run waits for a core, so it adds up to more than the run's CPU time.
+CI is counted in transistor-iterations: each ngspice run's transient iterations, from its own `rusage all`, times the transistors that it simulates, counted through its subcircuits. This count does not change with the machine's load, while CPU time on these shared machines varies by up to twofold. `tools/ci_cost.py` makes the table below from the logs of run 14, and the last column is ngspice's own analysis timer summed over the bench's runs, which on a loaded machine also counts the time that a run waits for a core, so it adds up to more than the run's CPU time. A deck that resets the circuit between analyses reports its counts before each reset and echoes `counts restart`, and the counter adds the parts.
 
 | Bench | Runs | Transient iterations | Transistors | Transistor-iterations (millions) | ngspice analysis time (minutes, summed over runs) |
 |---|---|---|---|---|---|
-| chain | 24 | 1,766,144 | 486 | 858.3 | 462.7 |
-| dco | 42 | 1,452,497 | 181 to 295 | 428.5 | 114.2 |
-| chop | 20 | 281,792 | 295 | 83.1 | 18.9 |
-| front_zc | 20 | 829,918 | 76 | 63.1 | 11.5 |
-| startup | 4 | 115,909 | 295 | 34.2 | 7.5 |
-| core_offset | 4 | 293,421 | 81 | 23.8 | 4.7 |
-| front_discharge | 1 | 12,652 | 76 | 1.0 | 0.2 |
-| all | 115 | 4,752,333 | | 1,492.0 | 619.6 |
+| chain | 24 | 1,766,144 | 486 | 858.3 | 372.0 |
+| dco | 112 | 821,262 | 181 to 295 | 242.3 | 56.7 |
+| chop | 20 | 281,792 | 295 | 83.1 | 20.6 |
+| front_zc | 20 | 829,918 | 76 | 63.1 | 11.8 |
+| startup | 4 | 115,909 | 295 | 34.2 | 6.7 |
+| core_offset | 4 | 293,421 | 81 | 23.8 | 4.0 |
+| chop_band | 1 | 30,233 | 295 | 8.9 | 1.4 |
+| front_discharge | 1 | 56,943 | 76 | 4.3 | 0.9 |
+| all | 186 | 4,195,622 | | 1,318.0 | 474.2 |
 
-Run 9 spent about 1.6 billion transistor-iterations (2.29 million iterations of the 460-transistor readout in the chain and rejection benches and 1.87 million of the 300-transistor oscillator in the dco, chop and startup benches; this counter finds 473 and 303 transistors in those decks). Run 11 spent 1.49 billion, about 7% below run 9 and short of the 20% cut that would leave room for the drawn core, the model, the faults and the flow (pending row ci_cost). The chain bench now measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, held against the peak conversion's in-phase part, which saved a conversion and a pair of code searches at each corner. The dco bench takes its seventh transient point at each corner's code nearest 2.89 MHz in a second, short deck. The new benches front_zc (the zero-cross offset with 20 samples) and core_offset (the offset case) add 87 million of it. The CHOP line lost 8 transistors.
+Run 9 spent about 1.65 billion transistor-iterations as this counter counts them (2.29 million iterations of the 473-transistor readout in the chain and rejection benches and 1.87 million of the 303-transistor oscillator in the dco, chop and startup benches), which the earlier notes round to 1.6 billion. Run 14 spent 1.32 billion, 20% below that count, and 1.6 billion less 20% would be 1.28 billion (pending row ci_cost). The chain bench measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, which saved a conversion and a pair of code searches at each corner. The dco bench starts each code below the highest from the running state of the codes above it and stops after 1.6 periods, which took its iterations from 1,452,497 in run 11 to 821,262 with the same figures within 3e-5 in frequency. The chop_band bench adds 9 million. The chain bench runs up to three conversions of a corner side by side whatever `signoff`'s own parallelism, so on a 2-core machine its conversions share the cores.
 
-Run 11 took 46 minutes 5 seconds of wall time and 335.3 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes. The peak conversion at tt read 1,381 s on its analysis timer for 156,551 iterations, about 8.8 ms an iteration against about 3 ms in run 9, so the CPU figure is over its budget on this machine while the transistor-iterations fell.
+Run 14 took 38 minutes 26 seconds of wall time and 265.6 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes. Run 13, the same benches with the zero-cross bench at a 10 ns largest step, took 41 minutes 42 seconds and 290.0 CPU-minutes. The peak conversion at tt reads about 8 ms an iteration on its analysis timer on this machine, against about 3 ms in run 9, so the CPU figure is over its budget while the transistor-iterations fell (pending row ci_time).
 
-The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and runs 9 to 11 an empty HOME and nothing beside it. The verdict counts the specification's items met.
+The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and runs 9 to 14 an empty HOME and nothing beside it. The verdict counts the specification's items met.
 
 | Run | What was run | Commit | Verdict | Wall | CPU-minutes |
 |---|---|---|---|---|---|
@@ -120,6 +122,9 @@ The runs that the README and the notes in doc/ name are these. Each CI run is `.
 | 9 | CI, with nothing beside the clone | 018a02a | OPEN, 26 of 34 | 23:31 | 167.3 |
 | 10 | CI, with nothing beside the clone | 8398601 | FAIL: the startup bench found no operating point at ss_cold with delay code 1 | 47:36 | 322.5 |
 | 11 | CI, with nothing beside the clone | 8a0dc57 | OPEN, 26 of 35 | 46:05 | 335.3 |
+| 12 | CI, with nothing beside the clone | 6a3584b | stopped after the chain read 9.77 dB of contrast and 37.7 dB of rejection at ss_hot with delay code 8 | | |
+| 13 | CI, with nothing beside the clone | eaac383 | FAIL: a zero-cross sample's time step collapsed at a 10 ns largest step | 41:42 | 290.0 |
+| 14 | CI, with nothing beside the clone | cb89bdb | OPEN, 26 of 36 | 38:26 | 265.6 |
 
 ## Using it
 
