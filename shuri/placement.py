@@ -51,10 +51,10 @@ def main():
     for name, path in records(folder, band):
         print(f"reading {path} with a nominal delay of {delay * 1e9:.3f} ns", file=sys.stderr)
         time, (vsw, chop) = read_wrdata(path, 2)
-        delays, period = chop_delays(time, vsw, chop, vdd / 2)
         placement = chop_placement_pct(time, vsw, chop, vdd / 2, delay)
         worst = max(worst, placement)
         if band:
+            delays, period = chop_delays(time, vsw, chop, vdd / 2)
             print(f"{name}_mhz = {1e-6 / period:.4f}")
             print(f"{name}_lag_ns = {delays.mean() * 1e9:.4f}")
             print(f"{name}_pct = {placement:.4f}")
