@@ -832,3 +832,10 @@ Transconductor pair out of saturation at ff, 125 C and 1.08 V
    ff_hot_low, are in doc/runs/crossings.rst. The held trim file still records the transconductor of
    a2aded4, so the chain and chop benches stop until the trim search is run again on this circuit, and no
    chain ran at the locked corners.
+
+Larger steps in the zero-cross and start-up benches
+   The zero-cross bench's 5 us hold is quiet, and at a 10 ns largest step it read the same figures as at
+   2 ns in three mismatch samples with a fifth fewer iterations. In run 13 sample 19 stopped with a collapsed
+   time step ("trouble with node ibias") at 5.665 us, inside the ramp, so the bench is back at 2 ns. The
+   start-up bench at a 2 ns largest step read tt and ss_cold within 1 ns of the 1 ns runs, but stopped the
+   same way at ff_cold, 1.36 us after the start (single-bench runs on commit 379830e), so it stays at 1 ns.
