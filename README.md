@@ -153,5 +153,5 @@ A conversion is a plain deck, benches/conversion.sp, which holds the readout, th
 | shuri | the Python package: measurements of contrast, rejection, frequency steps and CHOP placement, the bench resonator, and the held trim's circuit fingerprints |
 | tests | pytest cases |
 | tools | the leaf schematic writer, the conversion plot and the CI cost counter |
-| signoff | shuri.toml, the copied locked limits and the pending list |
+| signoff | shuri.toml (the specification's rows at its four corners), ff_hot.toml (the specification's oscillator rows with fast transistors at 125 C at 1.32 and 1.08 V, which no locked corner has), the copied locked limits and the pending list |
 | doc | design review, design notes, the peak conversion's plot, records of runs (the crossings, the offset case) and of attempts |
