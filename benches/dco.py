@@ -102,6 +102,9 @@ def environment():
 
 HEADER, NETLIST, VDD, WORKDIR = environment()
 
+# signoff sets a seed only for a mismatch sample
+SAMPLE = bool(os.environ.get("SIGNOFF_SEED"))
+
 
 def decoder():
     """Behavioural sources that turn the voltage on node code into the DAC's bits."""
@@ -343,20 +346,30 @@ def main():
         fail(f"code {swing_code}, nearest {SWING_MHZ} MHz, is already a fixed transient point")
     print(f"code {swing_code} lies nearest {SWING_MHZ} MHz by the fit ({frequency[swing_code] / 1e6:.5f} MHz)",
           flush=True)
-    # Run the swing code from the operating point to the same stop time as before. At ff_cold the turn spike at
-    # this step reads between 1.80 and 1.90 of the square from one top turn to the next, and the figure is the
-    # largest over the record, so a shorter record or another start reads up to 0.05 lower.
-    stop = float(f"{3.4 * planned_period(currents[swing_code]):.6e}") * 1.25
-    run_transient(currents, swing_code, stop, swing=True)
-    periods[swing_code], first, last, start, stop, time, traces = settled(swing_code, 2)
-    print(f"code {swing_code}: {currents[swing_code] * 1e6:.3f} uA, {1e-6 / periods[swing_code]:.5f} MHz, first and "
-          f"last periods {first * 1e9:.3f} and {last * 1e9:.3f} ns", flush=True)
-    try:
-        swing = swing_vpp(time, traces[0], start, stop)
-        spike, amplitude = turn_spike(time, traces[0], traces[1], start, time[-1])
-    except MeasureError as error:
-        fail(f"code {swing_code}: {error}")
-    print(f"square across RREAD {amplitude * 1e3:.4f} mV", flush=True)
+    if SAMPLE:
+        # The swing and spike rows hold at the corners, so a mismatch sample times its seventh point as the
+        # lower codes, from running values.
+        state = start_state(currents, states, swing_code)
+        run_transient(currents, swing_code, 3.4 * ratio * planned_period(currents[swing_code]), until=("fall", 2),
+                      state=state)
+        periods[swing_code], rising, falling = slope_periods(swing_code)
+        print(f"code {swing_code}: {currents[swing_code] * 1e6:.3f} uA, {1e-6 / periods[swing_code]:.5f} MHz, periods "
+              f"on the rising and falling slopes {rising * 1e9:.3f} and {falling * 1e9:.3f} ns", flush=True)
+    else:
+        # Run the swing code from the operating point to the same stop time as before. At ff_cold the turn spike
+        # at this step reads between 1.80 and 1.90 of the square from one top turn to the next, and the figure is
+        # the largest over the record, so a shorter record or another start reads up to 0.05 lower.
+        stop = float(f"{3.4 * planned_period(currents[swing_code]):.6e}") * 1.25
+        run_transient(currents, swing_code, stop, swing=True)
+        periods[swing_code], first, last, start, stop, time, traces = settled(swing_code, 2)
+        print(f"code {swing_code}: {currents[swing_code] * 1e6:.3f} uA, {1e-6 / periods[swing_code]:.5f} MHz, first "
+              f"and last periods {first * 1e9:.3f} and {last * 1e9:.3f} ns", flush=True)
+        try:
+            swing = swing_vpp(time, traces[0], start, stop)
+            spike, amplitude = turn_spike(time, traces[0], traces[1], start, time[-1])
+        except MeasureError as error:
+            fail(f"code {swing_code}: {error}")
+        print(f"square across RREAD {amplitude * 1e3:.4f} mV", flush=True)
 
     fit, worst = period_fit(currents, periods)
     print(f"period fit worst residual {worst * 1e12:.1f} ps", flush=True)
@@ -368,9 +381,10 @@ def main():
     print(f"f_high_mhz = {1e-6 / periods[CODES - 1]:.5f}")
     print(f"step_min_khz = {step_min / 1e3:.4f}")
     print(f"step_max_khz = {step_max / 1e3:.4f}")
-    print(f"swing_vpp = {swing:.5f}")
-    print(f"turn_spike_mv = {spike * 1e3:.4f}")
-    print(f"spike_ratio = {spike / amplitude:.4f}")
+    if not SAMPLE:
+        print(f"swing_vpp = {swing:.5f}")
+        print(f"turn_spike_mv = {spike * 1e3:.4f}")
+        print(f"spike_ratio = {spike / amplitude:.4f}")
 
 
 if __name__ == "__main__":
