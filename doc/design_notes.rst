@@ -839,3 +839,11 @@ Larger steps in the zero-cross and start-up benches
    time step ("trouble with node ibias") at 5.665 us, inside the ramp, so the bench is back at 2 ns. The
    start-up bench at a 2 ns largest step read tt and ss_cold within 1 ns of the 1 ns runs, but stopped the
    same way at ff_cold, 1.36 us after the start (single-bench runs on commit 379830e), so it stays at 1 ns.
+
+Off DAC switches leaked into OUT when hot
+   An off cell's switch in dco_dac had its gate and its source at 0 V, so with fast transistors at 125 C each
+   one leaked about 2 nA into OUT (0.07 LSB). At a unary boundary three more switches turn off, so those steps
+   grew to 1.2 LSB and the largest step read 3.409 kHz at ff, 1.32 V, 125 C (signoff/ff_hot.toml on commit
+   1db64d0). A PMOS on the same bit now steers each off cell's current from VDD, which keeps the off switch's
+   gate well below both its ends: every step lies within 0.99 and 1.01 LSB there, and the largest step reads
+   2.884 kHz (signoff/ff_hot.toml on this change).

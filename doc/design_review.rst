@@ -7,7 +7,7 @@ run. Each case below held when it was recomputed. The first table is the review 
 the second a later review of the same plan (S1 to S3). The third holds what the review of the first cut saw in
 its runs (V1 to V10), and the fourth what the review of the plan for the work after the first cut found (W1,
 W2 and W4). The fifth holds what the review of the converting readout saw in its records (X1 to X7), and the
-sixth what the review of the work orders after it found (Y1, Y3 and Y4). A case that no run covers yet says so.
+sixth what the review of the work orders after it found (Y1 and Y3 to Y5). A case that no run covers yet says so.
 
 Review of the plan
 ------------------
@@ -362,4 +362,8 @@ Review of the work orders after the converting readout
      - The first attempt sampled the triangle's peak and trough, which settles within a period or two; no
        long RC was used.
      - doc/attempts/chop_placement.rst
-
+   * - Y5
+     - Off DAC switches leak into OUT with fast transistors at 125 C; unary boundaries step 1.2 LSB.
+     - blocks a row
+     - A PMOS on each bit steers an off cell's current from VDD.
+     - signoff/ff_hot.toml, dco bench at ff and 125 C
