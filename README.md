@@ -20,6 +20,17 @@ The technique is the one of "A System Based on Capacitive Interfacing of CMOS Wi
                                       +------------------------------------------------------------+
 ```
 
+The bench connects the readout as below. Every figure in this README assumes these levels and sources, and the window comparators' input range was chosen for VRH and VRL at these levels: other levels give another swing, frequency plan and CP square than the figures assume.
+
+| Pin | Connection |
+|---|---|
+| VDD | 1.08 to 1.32 V, 1.2 V typical |
+| VRH | 0.84 V from a low-impedance source, through at most 10 ohm, with 100 nF to VSS (the conversion bench: 10 ohm; the oscillator benches: 1 kohm, which the comparators' inputs draw no current through) |
+| VRL | 0.22 V, connected as VRH |
+| IREF | 10 uA into the pin |
+| VRET | 1 uF to VSS. After power-up the input amplifier's replica charges it with 10 uA, so wait at least 1 uF x VRET / 10 uA, 27 to 38 ms for VRET's design range of 0.27 to 0.38 V, and longer while the replica settles, before a conversion reads the resonator; the start-up row in the results is the oscillator's alone |
+| CLK | 100 MHz |
+
 ## Results
 
 Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 14` is the `.ci/run` of 21 December 2026 on commit cb89bdb, in a clean clone with an empty HOME and nothing beside it, which ran every bench at the four corners of the specification and ended SIGNOFF OPEN with 26 of 36 specification items met. Its circuit is that of run 11 (commit 8a0dc57), and its benches differ from run 11's in the dco bench's shorter transients and the new chop_band bench, so every chain, chop and core figure is the same as run 11's. `run 12` (commit 6a3584b) held delay code 8 with a larger pole capacitor on the input amplifier and was stopped after the chain missed its rows at ss_hot, and `run 13` (commit eaac383) failed on one zero-cross sample whose time step collapsed at a 10 ns largest step. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
@@ -35,7 +46,7 @@ Every block is transistors on the schematic and nothing is drawn yet, so every f
 | Integrator differential phase margin (loop.pm_deg) | at least 55 deg | 74.8 | 75.6 | 81.3 | 73.3 | met |
 | Lowest common-mode phase margin of the core (loop.cm_pm_deg) | at least 45 deg | 66.7 | 67.9 | 69.1 | 64.2 | met |
 | VSW amplifier phase margin, own row (vsw_loop.pm_deg) | at least 45 deg | 50.2 | 53.4 | 54.8 | 47.6 | met |
-| Oscillator start-up (startup.start_us) | at most 5 us | 1.01 | 2.26 | 2.55 | 0.67 | met |
+| Oscillator start-up: from the end of a 1 us supply ramp to the oscillator's first full-swing period (startup.start_us) | at most 5 us | 1.01 | 2.26 | 2.55 | 0.67 | met |
 | VSW swing at the code nearest 2.89 MHz, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.6146 | 0.6352 | 0.6156 | 0.6103 | not met (ss_hot) |
 | Spike across RREAD at a turn over the CP square, at the code nearest 2.89 MHz, own row (dco.spike_ratio) | at most 1 | 1.10 | 1.45 | 1.39 | 1.90 | not met (ff_cold, ss_cold, ss_hot, tt) |
 | CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.524, 7 samples outside | | | | not met (tt samples) |
@@ -139,6 +150,8 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the Icarus co-simu
 | `python3 tools/ci_cost.py build/signoff/shuri/spec` | after `make test`, each bench's transient iterations, transistors and transistor-iterations from the run's ngspice logs |
 
 `make test` is what CI runs (`.ci/run`, which also installs what the project uses).
+
+After a code change, set SETTLE to several of the resonator's time constants 2Q/w (512 CHOP periods, 177 us at 2.89 MHz, for the bench resonator's 40 us), because a shorter wait converts before the resonator's amplitude has settled.
 
 A conversion is a plain deck, benches/conversion.sp, which holds the readout, the bench sources, the logic's co-simulation and the measures. benches/conversion.py writes a short top file for each run with the corner's models, the cells and the run's parameters (the code, the held delay code, the resonator and its start state), and runs it in a folder of its own. Every conversion starts from the resonator's steady state at the frequency that the code search measured in the same deck, with the DAC at its code from the operating point on. To look at a conversion, plot its record with `python3 tools/plot_conversion.py FOLDER/conversion.txt out.png`.
 
