@@ -120,7 +120,7 @@ tran 1n 1.45u 0.3u 0.7n
 rusage all
 wrdata chop_top.txt v(vsw) v(chop)
 
-* bottom of the band, code 89 (1.30 MHz at tt), with about three periods recorded
+* bottom of the band, code 89 (1.31 MHz at tt), with about three periods recorded
 alterparam code = 89
 echo counts restart
 reset

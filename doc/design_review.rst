@@ -324,8 +324,8 @@ Review of the converting readout
      - degrades a row
      - Attempts 2 and 3 above made the mean lag flat over the band (3.72 against 3.77 ns, and 3.65 against
        3.63 ns), but neither was kept, so the lag still depends on the slope. The chop_band bench holds the
-       placement at the held 2.89 MHz code and at 1.30 MHz at tt as a row, which reads 0.396% at 1.30 MHz
-       in runs 13 and 14.
+       placement at the held 2.89 MHz code and at code 89 (1.31 MHz) at tt as a row, which reads 0.396%
+       there in runs 13 to 15.
      - chop_band bench in CI; doc/attempts/chop_placement.rst; listed in signoff/pending
 
 Review of the work orders after the converting readout

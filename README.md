@@ -33,45 +33,46 @@ The bench connects the readout as below. Every figure in this README assumes the
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 14` is the `.ci/run` of 21 December 2026 on commit cb89bdb, in a clean clone with an empty HOME and nothing beside it, which ran every bench at the four corners of the specification and ended SIGNOFF OPEN with 26 of 36 specification items met. Its circuit is that of run 11 (commit 8a0dc57), and its benches differ from run 11's in the dco bench's shorter transients and the new chop_band bench, so every chain, chop and core figure is the same as run 11's. `run 12` (commit 6a3584b) held delay code 8 with a larger pole capacitor on the input amplifier and was stopped after the chain missed its rows at ss_hot, and `run 13` (commit eaac383) failed on one zero-cross sample whose time step collapsed at a 10 ns largest step. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 15` is the `.ci/run` of 22 December 2026 on commit 7865d45, in a clean clone with an empty HOME and nothing beside it. It ran every bench of signoff/shuri.toml at the four corners of the specification, which ended SIGNOFF OPEN with 26 of 36 specification items met, and the dco bench of signoff/ff_hot.toml at ff and 125 C at 1.32 and 1.08 V, which ended SIGNOFF PASS. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency, code 0 (dco.f_low_mhz) | at most 1.3 MHz | 1.077 | 0.940 | 0.918 | 1.249 | met |
+| Lowest frequency, code 0 (dco.f_low_mhz) | at most 1.3 MHz | 1.084 | 0.945 | 0.920 | 1.260 | met |
 | Highest frequency, code 1023 (dco.f_high_mhz) | at least 2.89 MHz | 3.596 | 3.042 | 3.056 | 4.192 | met |
-| Smallest step (dco.step_min_khz) | at least 0 kHz | 2.39 | 1.93 | 2.00 | 2.80 | met |
-| Largest step (dco.step_max_khz) | at most 3 kHz | 2.53 | 2.18 | 2.17 | 2.94 | met |
-| dco rows under mismatch, 10 samples at tt | as above | 1.051 to 1.106 MHz at code 0, 3.533 to 3.686 MHz at code 1023, steps 2.07 to 2.83 kHz | | | | met |
+| Smallest step (dco.step_min_khz) | at least 0 kHz | 2.36 | 1.92 | 2.00 | 2.76 | met |
+| Largest step (dco.step_max_khz) | at most 3 kHz | 2.54 | 2.19 | 2.17 | 2.96 | met |
+| dco rows under mismatch, 10 samples at tt | as above | 1.053 to 1.104 MHz at code 0, 3.509 to 3.642 MHz at code 1023, steps 2.04 to 2.75 kHz | | | | met |
+| dco rows at ff and 125 C, 1.32 and 1.08 V, own configuration (signoff/ff_hot.toml) | as above | code 0 1.247 and 1.181 MHz, code 1023 4.055 and 3.757 MHz, steps 2.60 to 2.88 and 2.33 to 2.72 kHz | | | | met |
 | Input-referred noise, .noise estimate without folding (noise.input_nv) | at most 4 nV/rtHz | 2.45 | 3.58 | 2.00 | 1.79 | met |
 | Integrator differential phase margin (loop.pm_deg) | at least 55 deg | 74.8 | 75.6 | 81.3 | 73.3 | met |
 | Lowest common-mode phase margin of the core (loop.cm_pm_deg) | at least 45 deg | 66.7 | 67.9 | 69.1 | 64.2 | met |
 | VSW amplifier phase margin, own row (vsw_loop.pm_deg) | at least 45 deg | 50.2 | 53.4 | 54.8 | 47.6 | met |
-| Oscillator start-up: from the end of a 1 us supply ramp to the oscillator's first full-swing period (startup.start_us) | at most 5 us | 1.01 | 2.26 | 2.55 | 0.67 | met |
-| VSW swing at the code nearest 2.89 MHz, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.6146 | 0.6352 | 0.6156 | 0.6103 | not met (ss_hot) |
-| Spike across RREAD at a turn over the CP square, at the code nearest 2.89 MHz, own row (dco.spike_ratio) | at most 1 | 1.10 | 1.45 | 1.39 | 1.90 | not met (ff_cold, ss_cold, ss_hot, tt) |
-| CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.524, 7 samples outside | | | | not met (tt samples) |
-| CHOP placement at the held 2.89 MHz code and at 1.30 MHz, tt, own row (chop_band.placement_pct) | at most 0.25% | 0.396 at 1.30 MHz | | | | not met |
-| Peak contrast (chain.contrast_db) | at least 10 dB | 34.1 | 22.6 | 25.5 | 35.7 | met |
-| Peak code (chain.peak_code) | 300 to 1500 | 608 | 513 | 829 | 551 | met |
-| Peak code at tt (chain.peak_code) | 540 to 660 | 608 | | | | met |
-| Codes 2% below and above the peak (chain) | | -5, -12 | +38, +33 | -36, -44 | -2, -9 | |
-| Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.32 | | | | met |
-| Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0015 | 0.0015 | 0.0018 | 0.0017 | met |
-| Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.70 | 0.55 | 0.66 | 1.16 | met |
-| Quadrature rejection (chain.rejection_db) | at least 38 dB | 64.2 | 48.1 | 52.4 | 58.9 | met |
+| Oscillator start-up: from the end of a 1 us supply ramp to the oscillator's first full-swing period (startup.start_us) | at most 5 us | 1.23 | 2.03 | 2.27 | 0.91 | met |
+| VSW swing at the code nearest 2.89 MHz, own row (dco.swing_vpp) | 0.6076 to 0.6324 V | 0.6146 | 0.6352 | 0.6156 | 0.6102 | not met (ss_hot) |
+| Spike across RREAD at a turn over the CP square, at the code nearest 2.89 MHz, own row (dco.spike_ratio) | at most 1 | 1.10 | 1.45 | 1.39 | 1.84 | not met (ff_cold, ss_cold, ss_hot, tt) |
+| CHOP placement, 20 mismatch samples at tt (chop.placement_pct) | at most 0.25% | worst 0.622, 8 samples outside | | | | not met (tt samples) |
+| CHOP placement at the held 2.89 MHz code and at code 89 (1.31 MHz), tt, own row (chop_band.placement_pct) | at most 0.25% | 0.396 at 1.31 MHz | | | | not met |
+| Peak contrast (chain.contrast_db) | at least 10 dB | 33.9 | 22.2 | 25.5 | 35.8 | met |
+| Peak code (chain.peak_code) | 300 to 1500 | 596 | 491 | 827 | 554 | met |
+| Peak code at tt (chain.peak_code) | 540 to 660 | 596 | | | | met |
+| Codes 2% below and above the peak (chain) | | -5, -12 | +38, +32 | -36, -44 | -2, -9 | |
+| Power during a conversion at tt (chain.power_mw) | at most 2.5 mW | 1.33 | | | | met |
+| Period drift over the window, own row (chain.drift_pct) | at most 0.05% | 0.0019 | 0.0014 | 0.0051 | 0.0020 | met |
+| Motional current against its phasor, own row (chain.motional_error_pct) | at most 5% | 0.54 | 1.06 | 0.69 | 1.08 | met |
+| Quadrature rejection (chain.rejection_db) | at least 38 dB | 64.2 | 48.0 | 52.4 | 58.9 | met |
 | CP square alone at 360 uV, residue at the held delay code (chain.residue_code) | | -8 | +31 | -46 | -22 | |
 | Zero-cross offset after storage, sigma of 20 samples at tt, own row (front_zc.zc_offset_mv) | at most 1 mV | 0.717 mV | | | | met |
 | Core contrast with 5 mV of transconductor offset and CHOP at its duty limit, own row (core_offset.contrast_db) | at least 10 dB | 40.4 | 36.6 | 45.4 | 38.0 | met |
 
-The quadrature rejection is measured inside the chain bench. A fourth conversion holds the CP square alone, scaled to 360 uV across RREAD at the corner, at the peak's code, and its reading is held against the peak conversion's in-phase part: the peak's reading and its input demodulated with CHOP, each less the CP's share scaled by the two squares' measured amplitudes. At tt in run 14, as in run 11, the CP square alone read -8 codes and the in-phase part -601 codes.
+The quadrature rejection is measured inside the chain bench. A fourth conversion holds the CP square alone, scaled to 360 uV across RREAD at the corner, at the peak's code, and its reading is held against the peak conversion's in-phase part: the peak's reading and its input demodulated with CHOP, each less the CP's share scaled by the two squares' measured amplitudes. At tt in run 15 the CP square alone read -8 codes and the in-phase part -589 codes.
 
-The held CHOP delay code is 1, from the trim search on commit b2e5f51's circuit, whose CP-alone readings were -24, -5, +21, +228 and +465 codes at delay codes 0, 1, 2, 8 and 15 (design/spice/chop_trim.spice). The residue changes sign inside the range, but its null sits near code 1, not in the middle (pending row trim_centre). A 2.3 pF pole capacitor on the input amplifier delayed the signal path by 1.6 ns and put the null between codes 7 and 8, but at code 8 run 12 read +104 codes of CP residue at ss_hot, so the design holds code 1 until the CHOP line's step no longer rests on its switches (see the design notes). The trim file records a fingerprint of every subcircuit that the search simulated, and the chain and chop benches fail when the circuit differs from it.
+The held CHOP delay code is 1, from the trim search on the circuit of commit 663865e, whose CP-alone readings were -25, -5, +21, +228 and +465 codes at delay codes 0, 1, 2, 8 and 15 (design/spice/chop_trim.spice). The residue changes sign inside the range, but its null sits near code 1, not in the middle (pending row trim_centre). A 2.3 pF pole capacitor on the input amplifier delayed the signal path by 1.6 ns and put the null between codes 7 and 8, but at code 8 run 12 read +104 codes of CP residue at ss_hot, so the design holds code 1 until the CHOP line's step no longer rests on its switches (see the design notes). The trim file records a fingerprint of every subcircuit that the search simulated, and the chain and chop benches fail when the circuit differs from it.
 
-The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners. The price is the step at ff_cold, 2.94 kHz against 3. Widening that margin would move the slow corners' top code toward 1023, and the core's extraction, which adds load to the transconductor and integrator only, does not move the oscillator, so the DAC was left as it is.
+The DAC's unit current is 4% above its first cut, so that the conversion 2% above 2.89 MHz lies within the codes at the slow corners. The price is the step at ff_cold, 2.96 kHz against 3 in run 15. Widening that margin would move the slow corners' top code toward 1023, and the core's extraction, which adds load to the transconductor and integrator only, does not move the oscillator, so the DAC was left as it is. Each off cell's current is steered from VDD through a PMOS on its bit, so that no off switch leaks into OUT with fast transistors at 125 C, where signoff/ff_hot.toml holds the oscillator rows.
 
-Every conversion holds its oscillator within 0.0018% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 1.16% of its phasor at every corner.
+Every conversion holds its oscillator within 0.0051% from the first four periods of the window to the last four, and starts the resonator from the steady state that VSW's own harmonics give, taken from the code search's run of the same deck. The motional current's fundamental then stays within 1.08% of its phasor at every corner (run 15).
 
-The transconductor nulls its pair's output offset while EN is low, and the zero-cross comparator stores its offset while RST is high. The offset case on the core bench (5 mV of either sign with CHOP low 1% of the period longer than high) read 3.1 to 3.8 dB before the null, and 36.6 dB or more with it in run 11. The whole readout's case is `make offset-case`, recorded with its readings in doc/runs/offset_case.rst. The crossings outside the locked corners are in doc/runs/crossings.rst.
+The transconductor nulls its pair's output offset while EN is low, and the zero-cross comparator stores its offset while RST is high. The offset case on the core bench (5 mV of either sign with CHOP low 1% of the period longer than high) read 3.1 to 3.8 dB before the null, and 36.6 dB or more with it in runs 11 and 15. The whole readout's case is `make offset-case`, recorded with its readings in doc/runs/offset_case.rst. The crossings outside the locked corners are in doc/runs/crossings.rst.
 
 `make readout` on commit 2f875f7, before the ramp's steering changed, printed a peak code of -607, -4 at 2% above the peak and a contrast of 43.6 dB, the same conversions as run 6's at tt. On commit 018a02a, with the run-down read every 16 clocks, it printed -595 at the peak, 0 at 2% above it and a contrast of 61.5 dB, where a reading of 0 counts as half a code (7 minutes 50 seconds of wall time and 12.4 CPU-minutes on a lightly loaded machine).
 
@@ -100,23 +101,24 @@ Run 9 took 23 minutes 31 seconds of wall time and 167.3 CPU-minutes (user and sy
 
 ## Cost of CI
 
-CI is counted in transistor-iterations: each ngspice run's transient iterations, from its own `rusage all`, times the transistors that it simulates, counted through its subcircuits. This count does not change with the machine's load, while CPU time on these shared machines varies by up to twofold. `tools/ci_cost.py` makes the table below from the logs of run 14, and the last column is ngspice's own analysis timer summed over the bench's runs, which on a loaded machine also counts the time that a run waits for a core, so it adds up to more than the run's CPU time. A deck that resets the circuit between analyses reports its counts before each reset and echoes `counts restart`, and the counter adds the parts.
+CI is counted in transistor-iterations: each ngspice run's transient iterations, from its own `rusage all`, times the transistors that it simulates, counted through its subcircuits. This count does not change with the machine's load, while CPU time on these shared machines varies by up to twofold. `tools/ci_cost.py` makes the table below from the logs of run 15 (the last row from signoff/ff_hot.toml's run, the others from signoff/shuri.toml's), and the last column is ngspice's own analysis timer summed over the bench's runs, which on a loaded machine also counts the time that a run waits for a core, so it adds up to more than the run's CPU time. A deck that resets the circuit between analyses reports its counts before each reset and echoes `counts restart`, and the counter adds the parts.
 
 | Bench | Runs | Transient iterations | Transistors | Transistor-iterations (millions) | ngspice analysis time (minutes, summed over runs) |
 |---|---|---|---|---|---|
-| chain | 24 | 1,766,144 | 486 | 858.3 | 372.0 |
-| dco | 112 | 821,262 | 181 to 295 | 242.3 | 56.7 |
-| chop | 20 | 281,792 | 295 | 83.1 | 20.6 |
-| front_zc | 20 | 829,918 | 76 | 63.1 | 11.8 |
-| startup | 4 | 115,909 | 295 | 34.2 | 6.7 |
-| core_offset | 4 | 293,421 | 81 | 23.8 | 4.0 |
-| chop_band | 1 | 30,233 | 295 | 8.9 | 1.4 |
-| front_discharge | 1 | 56,943 | 76 | 4.3 | 0.9 |
-| all | 186 | 4,195,622 | | 1,318.0 | 474.2 |
+| chain | 24 | 1,732,076 | 553 | 957.8 | 216.9 |
+| dco | 112 | 692,941 | 248 to 362 | 250.8 | 33.5 |
+| chop | 20 | 282,790 | 362 | 102.4 | 12.9 |
+| front_zc | 20 | 829,918 | 76 | 63.1 | 5.2 |
+| startup | 4 | 109,574 | 362 | 39.7 | 4.2 |
+| core_offset | 4 | 293,421 | 81 | 23.8 | 2.3 |
+| chop_band | 1 | 30,363 | 362 | 11.0 | 1.3 |
+| front_discharge | 1 | 56,943 | 76 | 4.3 | 0.4 |
+| dco at ff and 125 C (ff_hot.toml) | 16 | 110,189 | 248 to 362 | 39.9 | 3.7 |
+| all | 202 | 4,138,215 | | 1,492.8 | 280.5 |
 
-Run 9 spent about 1.65 billion transistor-iterations as this counter counts them (2.29 million iterations of the 473-transistor readout in the chain and rejection benches and 1.87 million of the 303-transistor oscillator in the dco, chop and startup benches), which the earlier notes round to 1.6 billion. Run 14 spent 1.32 billion, 20% below that count, and 1.6 billion less 20% would be 1.28 billion (pending row ci_cost). The chain bench measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, which saved a conversion and a pair of code searches at each corner. The dco bench starts each code below the highest from the running state of the codes above it and stops after 1.6 periods, which took its iterations from 1,452,497 in run 11 to 821,262 with the same figures within 3e-5 in frequency. The chop_band bench adds 9 million. The chain bench runs up to three conversions of a corner side by side whatever `signoff`'s own parallelism, so on a 2-core machine its conversions share the cores.
+Run 9 spent about 1.65 billion transistor-iterations as this counter counts them (2.29 million iterations of the 473-transistor readout in the chain and rejection benches and 1.87 million of the 303-transistor oscillator in the dco, chop and startup benches), which the earlier notes round to 1.6 billion. Run 15 spent 1.49 billion, 10% below that count, and 1.6 billion less 20% would be 1.28 billion (pending row ci_cost). The DAC's 67 steering transistors took the oscillator from 295 to 362 transistors and the readout from 486 to 553, about 190 million more than the same iterations would have cost before. The chain bench measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, which saved a conversion and a pair of code searches at each corner. The dco bench starts each code below the highest from the running state of the codes above it and stops after 1.6 periods. A mismatch sample of the dco bench takes its seventh point, the code nearest 2.89 MHz, from running values too, because the swing and turn-spike rows hold at the corners only: at tt a sample took about 13,300 fewer iterations than the corner's run (two samples of a configuration that was run once and not kept), about 48 million transistor-iterations over the ten samples, which pays for the 39.9 million of the dco bench at the two corners of signoff/ff_hot.toml. The chain bench runs up to three conversions of a corner side by side whatever `signoff`'s own parallelism, so on a 2-core machine its conversions share the cores.
 
-Run 14 took 38 minutes 26 seconds of wall time and 265.6 CPU-minutes (user and system time of `.ci/run`) on 8 cores, against a budget of 30 minutes and 200 CPU-minutes. Run 13, the same benches with the zero-cross bench at a 10 ns largest step, took 41 minutes 42 seconds and 290.0 CPU-minutes. The peak conversion at tt reads about 8 ms an iteration on its analysis timer on this machine, against about 3 ms in run 9, so the CPU figure is over its budget while the transistor-iterations fell (pending row ci_time).
+Run 15 took 23 minutes 15 seconds of wall time and 158.8 CPU-minutes (user and system time of `.ci/run`) on 8 cores, within a budget of 30 minutes and 200 CPU-minutes, on a machine that ran the peak conversion at tt at 4.4 ms an iteration on its analysis timer (152,754 iterations in 676 s). Run 14, with fewer iterations of a smaller circuit, took 38 minutes 26 seconds and 265.6 CPU-minutes at about 8 ms an iteration, and run 9 about 3 ms: the CPU figure follows the machine's load more than the work (pending row ci_time).
 
 The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and runs 9 to 14 an empty HOME and nothing beside it. The verdict counts the specification's items met.
 
@@ -136,6 +138,7 @@ The runs that the README and the notes in doc/ name are these. Each CI run is `.
 | 12 | CI, with nothing beside the clone | 6a3584b | stopped after the chain read 9.77 dB of contrast and 37.7 dB of rejection at ss_hot with delay code 8 | | |
 | 13 | CI, with nothing beside the clone | eaac383 | FAIL: a zero-cross sample's time step collapsed at a 10 ns largest step | 41:42 | 290.0 |
 | 14 | CI, with nothing beside the clone | cb89bdb | OPEN, 26 of 36 | 38:26 | 265.6 |
+| 15 | CI, with nothing beside the clone | 7865d45 | OPEN, 26 of 36 (shuri.toml); PASS, 4 of 4 (ff_hot.toml) | 23:15 | 158.8 |
 
 ## Using it
 
