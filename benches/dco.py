@@ -283,6 +283,17 @@ def slope_periods(code):
     return float(mean), float(rising), float(falling)
 
 
+def run_from_running(currents, states, code, ratio):
+    """Mean period of a code started from the running state of the codes above it, and a line on its periods.
+
+    The run stops within 3.4 planned periods, scaled by the ratio of the last measured period to its plan.
+    """
+    state = start_state(currents, states, code)
+    run_transient(currents, code, 3.4 * ratio * planned_period(currents[code]), until=("fall", 2), state=state)
+    mean, rising, falling = slope_periods(code)
+    return mean, f"periods on the rising and falling slopes {rising * 1e9:.3f} and {falling * 1e9:.3f} ns"
+
+
 def settled(code, signals):
     """Settled mean period of a run from the operating point, its first and last periods and crossings, and its record.
 
@@ -330,10 +341,7 @@ def main():
             periods[code], first, last, *_ = settled(code, 1 + len(CARRIED))
             detail = f"first and last periods {first * 1e9:.3f} and {last * 1e9:.3f} ns"
         else:
-            state = start_state(currents, states, code)
-            run_transient(currents, code, 3.4 * ratio * plan, until=("fall", 2), state=state)
-            periods[code], rising, falling = slope_periods(code)
-            detail = f"periods on the rising and falling slopes {rising * 1e9:.3f} and {falling * 1e9:.3f} ns"
+            periods[code], detail = run_from_running(currents, states, code, ratio)
         states[code] = carried_state(code)
         ratio = periods[code] / plan
         print(f"code {code}: {currents[code] * 1e6:.3f} uA, {1e-6 / periods[code]:.5f} MHz, {detail}", flush=True)
@@ -349,12 +357,9 @@ def main():
     if SAMPLE:
         # The swing and spike rows hold at the corners, so a mismatch sample times its seventh point as the
         # lower codes, from running values.
-        state = start_state(currents, states, swing_code)
-        run_transient(currents, swing_code, 3.4 * ratio * planned_period(currents[swing_code]), until=("fall", 2),
-                      state=state)
-        periods[swing_code], rising, falling = slope_periods(swing_code)
-        print(f"code {swing_code}: {currents[swing_code] * 1e6:.3f} uA, {1e-6 / periods[swing_code]:.5f} MHz, periods "
-              f"on the rising and falling slopes {rising * 1e9:.3f} and {falling * 1e9:.3f} ns", flush=True)
+        periods[swing_code], detail = run_from_running(currents, states, swing_code, ratio)
+        print(f"code {swing_code}: {currents[swing_code] * 1e6:.3f} uA, {1e-6 / periods[swing_code]:.5f} MHz, {detail}",
+              flush=True)
     else:
         # Run the swing code from the operating point to the same stop time as before. At ff_cold the turn spike
         # at this step reads between 1.80 and 1.90 of the square from one top turn to the next, and the figure is
