@@ -846,4 +846,6 @@ Off DAC switches leaked into OUT when hot
    grew to 1.2 LSB and the largest step read 3.409 kHz at ff, 1.32 V, 125 C (signoff/ff_hot.toml on commit
    1db64d0). A PMOS on the same bit now steers each off cell's current from VDD, which keeps the off switch's
    gate well below both its ends: every step lies within 0.99 and 1.01 LSB there, and the largest step reads
-   2.884 kHz (signoff/ff_hot.toml on this change).
+   2.884 kHz (signoff/ff_hot.toml, run 15). Longer NMOS switches (0.5 and 1 um) did not mend it: in the same
+   DAC sweep at ff, 1.32 V, 125 C they raised the boundary steps to 2.0 LSB, which points to a lower threshold
+   of the kit's long NMOS (not simulated alone).
