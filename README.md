@@ -33,7 +33,7 @@ The bench connects the readout as below. Every figure in this README assumes the
 
 ## Results
 
-Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 15` is the `.ci/run` of 22 December 2026 on commit 7865d45, in a clean clone with an empty HOME and nothing beside it. It ran every bench of signoff/shuri.toml at the four corners of the specification, which ended SIGNOFF OPEN with 26 of 36 specification items met, and the dco bench of signoff/ff_hot.toml at ff and 125 C at 1.32 and 1.08 V, which ended SIGNOFF PASS. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
+Every block is transistors on the schematic and nothing is drawn yet, so every figure below comes from the schematic. `run 15` is the `.ci/run` of 22 December 2026 on commit 7865d45, in a clean clone with an empty HOME and nothing beside it. It ran every bench of signoff/shuri.toml at the four corners of the specification, which ended SIGNOFF OPEN with 26 of 36 specification items met, and the dco bench of signoff/ff_hot.toml at ff and 125 C at 1.32 and 1.08 V, which ended SIGNOFF PASS. `run 16`, the same on commit a645c87, whose dco bench calls one helper where run 15's repeated its steps, read every figure and iteration count of run 15 again. The pending rows in signoff/pending name what is not met and why, and `make test` prints them.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -101,24 +101,24 @@ Run 9 took 23 minutes 31 seconds of wall time and 167.3 CPU-minutes (user and sy
 
 ## Cost of CI
 
-CI is counted in transistor-iterations: each ngspice run's transient iterations, from its own `rusage all`, times the transistors that it simulates, counted through its subcircuits. This count does not change with the machine's load, while CPU time on these shared machines varies by up to twofold. `tools/ci_cost.py` makes the table below from the logs of run 15 (the last row from signoff/ff_hot.toml's run, the others from signoff/shuri.toml's), and the last column is ngspice's own analysis timer summed over the bench's runs, which on a loaded machine also counts the time that a run waits for a core, so it adds up to more than the run's CPU time. A deck that resets the circuit between analyses reports its counts before each reset and echoes `counts restart`, and the counter adds the parts.
+CI is counted in transistor-iterations: each ngspice run's transient iterations, from its own `rusage all`, times the transistors that it simulates, counted through its subcircuits. This count does not change with the machine's load, while CPU time on these shared machines varies by up to twofold. `tools/ci_cost.py` makes the table below from the logs of run 16 (the last row from signoff/ff_hot.toml's run, the others from signoff/shuri.toml's), and the last column is ngspice's own analysis timer summed over the bench's runs, which on a loaded machine also counts the time that a run waits for a core, so it adds up to more than the run's CPU time. A deck that resets the circuit between analyses reports its counts before each reset and echoes `counts restart`, and the counter adds the parts.
 
 | Bench | Runs | Transient iterations | Transistors | Transistor-iterations (millions) | ngspice analysis time (minutes, summed over runs) |
 |---|---|---|---|---|---|
-| chain | 24 | 1,732,076 | 553 | 957.8 | 216.9 |
-| dco | 112 | 692,941 | 248 to 362 | 250.8 | 33.5 |
-| chop | 20 | 282,790 | 362 | 102.4 | 12.9 |
-| front_zc | 20 | 829,918 | 76 | 63.1 | 5.2 |
+| chain | 24 | 1,732,076 | 553 | 957.8 | 227.1 |
+| dco | 112 | 692,941 | 248 to 362 | 250.8 | 35.1 |
+| chop | 20 | 282,790 | 362 | 102.4 | 13.0 |
+| front_zc | 20 | 829,918 | 76 | 63.1 | 5.3 |
 | startup | 4 | 109,574 | 362 | 39.7 | 4.2 |
-| core_offset | 4 | 293,421 | 81 | 23.8 | 2.3 |
-| chop_band | 1 | 30,363 | 362 | 11.0 | 1.3 |
+| core_offset | 4 | 293,421 | 81 | 23.8 | 2.1 |
+| chop_band | 1 | 30,363 | 362 | 11.0 | 1.0 |
 | front_discharge | 1 | 56,943 | 76 | 4.3 | 0.4 |
-| dco at ff and 125 C (ff_hot.toml) | 16 | 110,189 | 248 to 362 | 39.9 | 3.7 |
-| all | 202 | 4,138,215 | | 1,492.8 | 280.5 |
+| dco at ff and 125 C (ff_hot.toml) | 16 | 110,189 | 248 to 362 | 39.9 | 3.9 |
+| all | 202 | 4,138,215 | | 1,492.8 | 292.0 |
 
-Run 9 spent about 1.65 billion transistor-iterations as this counter counts them (2.29 million iterations of the 473-transistor readout in the chain and rejection benches and 1.87 million of the 303-transistor oscillator in the dco, chop and startup benches), which the earlier notes round to 1.6 billion. Run 15 spent 1.49 billion, 10% below that count, and 1.6 billion less 20% would be 1.28 billion (pending row ci_cost). The DAC's 67 steering transistors took the oscillator from 295 to 362 transistors and the readout from 486 to 553, about 190 million more than the same iterations would have cost before. The chain bench measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, which saved a conversion and a pair of code searches at each corner. The dco bench starts each code below the highest from the running state of the codes above it and stops after 1.6 periods. A mismatch sample of the dco bench takes its seventh point, the code nearest 2.89 MHz, from running values too, because the swing and turn-spike rows hold at the corners only: at tt a sample took about 13,300 fewer iterations than the corner's run (two samples of a configuration that was run once and not kept), about 48 million transistor-iterations over the ten samples, which pays for the 39.9 million of the dco bench at the two corners of signoff/ff_hot.toml. The chain bench runs up to three conversions of a corner side by side whatever `signoff`'s own parallelism, so on a 2-core machine its conversions share the cores.
+Run 9 spent about 1.65 billion transistor-iterations as this counter counts them (2.29 million iterations of the 473-transistor readout in the chain and rejection benches and 1.87 million of the 303-transistor oscillator in the dco, chop and startup benches), which the earlier notes round to 1.6 billion. Runs 15 and 16 each spent 1.49 billion, 10% below that count, and 1.6 billion less 20% would be 1.28 billion (pending row ci_cost). The DAC's 67 steering transistors took the oscillator from 295 to 362 transistors and the readout from 486 to 553, about 190 million more than the same iterations would have cost before. The chain bench measures the quadrature rejection with a fourth conversion, the CP square alone at the peak's code, which saved a conversion and a pair of code searches at each corner. The dco bench starts each code below the highest from the running state of the codes above it and stops after 1.6 periods. A mismatch sample of the dco bench takes its seventh point, the code nearest 2.89 MHz, from running values too, because the swing and turn-spike rows hold at the corners only: at tt a sample took about 13,300 fewer iterations than the corner's run (two samples of a configuration that was run once and not kept), about 48 million transistor-iterations over the ten samples, which pays for the 39.9 million of the dco bench at the two corners of signoff/ff_hot.toml. The chain bench runs up to three conversions of a corner side by side whatever `signoff`'s own parallelism, so on a 2-core machine its conversions share the cores.
 
-Run 15 took 23 minutes 15 seconds of wall time and 158.8 CPU-minutes (user and system time of `.ci/run`) on 8 cores, within a budget of 30 minutes and 200 CPU-minutes, on a machine that ran the peak conversion at tt at 4.4 ms an iteration on its analysis timer (152,754 iterations in 676 s). Run 14, with fewer iterations of a smaller circuit, took 38 minutes 26 seconds and 265.6 CPU-minutes at about 8 ms an iteration, and run 9 about 3 ms: the CPU figure follows the machine's load more than the work (pending row ci_time).
+Run 15 took 23 minutes 15 seconds of wall time and 158.8 CPU-minutes (user and system time of `.ci/run`) on 8 cores, and run 16 24 minutes 36 seconds and 165.9 CPU-minutes, within a budget of 30 minutes and 200 CPU-minutes, on a machine that ran the peak conversion at tt at 4.4 ms an iteration on its analysis timer (152,754 iterations in 676 s). Run 14, with fewer iterations of a smaller circuit, took 38 minutes 26 seconds and 265.6 CPU-minutes at about 8 ms an iteration, and run 9 about 3 ms: the CPU figure follows the machine's load more than the work (pending row ci_time).
 
 The runs that the README and the notes in doc/ name are these. Each CI run is `.ci/run` in a clean clone on 8 cores; runs 5 to 8 had an empty HOME and the design documents beside the clone, and runs 9 to 14 an empty HOME and nothing beside it. The verdict counts the specification's items met.
 
@@ -139,6 +139,7 @@ The runs that the README and the notes in doc/ name are these. Each CI run is `.
 | 13 | CI, with nothing beside the clone | eaac383 | FAIL: a zero-cross sample's time step collapsed at a 10 ns largest step | 41:42 | 290.0 |
 | 14 | CI, with nothing beside the clone | cb89bdb | OPEN, 26 of 36 | 38:26 | 265.6 |
 | 15 | CI, with nothing beside the clone | 7865d45 | OPEN, 26 of 36 (shuri.toml); PASS, 4 of 4 (ff_hot.toml) | 23:15 | 158.8 |
+| 16 | CI, with nothing beside the clone | a645c87 | OPEN, 26 of 36 (shuri.toml); PASS, 4 of 4 (ff_hot.toml) | 24:36 | 165.9 |
 
 ## Using it
 
